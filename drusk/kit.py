@@ -1,0 +1,51 @@
+import os
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+# process corner, supply and temperature of each signoff corner
+CORNERS = {
+    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", vdd=1.2, temp=27),
+    "ss": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", vdd=1.08, temp=0),
+    "ff": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", vdd=1.32, temp=85),
+}
+
+
+def header(corner):
+    """Model lines of one corner, for decks run outside signoff."""
+    c = CORNERS[corner]
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib {c['mos']}",
+        f".lib {MODELS}/cornerMOShv.lib {c['mos']}",
+        f".lib {MODELS}/cornerRES.lib {c['res']}",
+        f".lib {MODELS}/cornerCAP.lib {c['cap']}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ])
+
+
+def spiceinit(folder):
+    """ngspice reads .spiceinit from its working folder; one thread a run."""
+    lines = ["set num_threads=1"]
+    lines += [f"osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name="run"):
+    """Run one deck in batch mode; raise on a simulator failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True, timeout=3600)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = any(line.lstrip().lower().startswith("error") for line in log.split("\n"))
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed in {deck}: see {name}.log")
+    return log

@@ -1,0 +1,90 @@
+import math
+
+BOLTZMANN = 1.380649e-23
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _finite(name, *values):
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name}: not a finite number: {value!r}")
+
+
+def threshold_from_two(charge_low, output_low, charge_high, output_high, output_trip):
+    """Charge at which the preamp output reaches the latch trip level, by linear interpolation.
+
+    The output must rise with charge; a falling or flat line means an inverted or dead channel.
+    """
+    _finite("threshold", charge_low, output_low, charge_high, output_high, output_trip)
+    if charge_high <= charge_low:
+        raise MeasureError("threshold: the two charges must be given low first and differ")
+    slope = (output_high - output_low) / (charge_high - charge_low)
+    if slope <= 0:
+        raise MeasureError(f"threshold: preamp output falls with charge (slope {slope:.3g} V/e-)")
+    return charge_low + (output_trip - output_low) / slope
+
+
+def trip_level(levels, bits):
+    """Input level at which a latch fed a rising staircase turns from 0 to 1.
+
+    Exactly one 0-to-1 transition is accepted; the trip level is the midpoint of its two steps.
+    """
+    if len(levels) != len(bits) or len(levels) < 2:
+        raise MeasureError("trip: levels and bits must be equally long, two at least")
+    _finite("trip", *levels)
+    if any(b not in (0, 1) for b in bits):
+        raise MeasureError(f"trip: bits must be 0 or 1: {bits}")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise MeasureError("trip: levels must rise")
+    changes = [i for i in range(1, len(bits)) if bits[i] != bits[i - 1]]
+    if len(changes) != 1 or bits[0] != 0:
+        raise MeasureError(f"trip: need one 0-to-1 transition, got bits {bits}")
+    i = changes[0]
+    return 0.5 * (levels[i - 1] + levels[i])
+
+
+def integrate(freq, density):
+    """Trapezoidal integral of a one-sided density over frequency."""
+    if len(freq) != len(density) or len(freq) < 2:
+        raise MeasureError("integrate: frequency and density must be equally long, two at least")
+    _finite("integrate", *freq, *density)
+    if any(b <= a for a, b in zip(freq, freq[1:])):
+        raise MeasureError("integrate: frequency must rise")
+    if any(d < 0 for d in density):
+        raise MeasureError("integrate: a power density cannot be negative")
+    return sum(0.5 * (d0 + d1) * (f1 - f0)
+               for f0, f1, d0, d1 in zip(freq, freq[1:], density, density[1:]))
+
+
+def cds_variance(freq, density, interval):
+    """Variance of the difference of two samples of a stationary noise taken `interval` apart.
+
+    density is the one-sided PSD in V^2/Hz; the CDS transfer is |1 - exp(-j 2 pi f T)|^2.
+    """
+    _finite("cds", interval)
+    if interval <= 0:
+        raise MeasureError("cds: the sample interval must be positive")
+    shaped = [d * 4.0 * math.sin(math.pi * f * interval) ** 2 for f, d in zip(freq, density)]
+    return integrate(freq, shaped)
+
+
+def kt_over_c(capacitance, temperature_c):
+    _finite("kT/C", capacitance, temperature_c)
+    if capacitance <= 0:
+        raise MeasureError("kT/C: capacitance must be positive")
+    return BOLTZMANN * (temperature_c + 273.15) / capacitance
+
+
+def worst(named, key=abs):
+    """Name and value of the largest entry by `key`; ties keep the first."""
+    if not named:
+        raise MeasureError("worst: nothing to compare")
+    best = None
+    for name, value in named.items():
+        _finite(f"worst {name}", value)
+        if best is None or key(value) > key(best[1]):
+            best = (name, value)
+    return best

@@ -1,0 +1,52 @@
+"""Slot timing of the channel, for benches that drive the phases themselves."""
+
+CYCLE = 50e-9
+SLOT_CYCLES = 20
+EDGE = 1e-9
+
+# high from the start of the first cycle to the end of the last
+SLOT_PHASES = {
+    "jrst": (0, 1),
+    "rst": (0, 4),
+    "sr": (0, 7),
+    "jtx": (9, 10),
+    "ss": (11, 16),
+    "qrst": (0, 1),
+    "rd": (2, 19),
+    "latch": (18, 19),
+}
+
+
+def slot_start(slot, first=0.0):
+    return first + slot * SLOT_CYCLES * CYCLE
+
+
+def pulses(slots, first=0.0):
+    """High intervals of every block phase over a list of (slot, sampling pair) entries."""
+    out = {name: [] for name in ("jrst", "jtx", "rst", "qrst", "latch",
+                                  "sra", "ssa", "rda", "srb", "ssb", "rdb")}
+    for slot, pair in slots:
+        other = "b" if pair == "a" else "a"
+        t0 = slot_start(slot, first)
+        for phase, (c0, c1) in SLOT_PHASES.items():
+            span = (t0 + c0 * CYCLE, t0 + (c1 + 1) * CYCLE)
+            if phase in ("sr", "ss"):
+                out[phase + pair].append(span)
+            elif phase == "rd":
+                out["rd" + other].append(span)
+            else:
+                out[phase].append(span)
+    return out
+
+
+def pwl(spans, high, low=0.0, edge=EDGE):
+    """PWL text for a signal that is high over the given (start, stop) spans."""
+    points = [(0.0, low)]
+    for start, stop in sorted(spans):
+        if start == 0.0 and len(points) == 1:
+            points = [(0.0, high), (stop, high), (stop + edge, low)]
+            continue
+        if start < points[-1][0] + edge:
+            raise ValueError(f"overlapping or touching spans at {start:.4g} s")
+        points += [(start, low), (start + edge, high), (stop, high), (stop + edge, low)]
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"

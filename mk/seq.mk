@@ -1,0 +1,65 @@
+PYTHON ?= python3
+YOSYS ?= yosys
+IVERILOG ?= iverilog
+NGSPICE ?= ngspice
+
+SEQ_WAIT ?= 8
+SG13G2_STDCELL ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SG13G2_LIBERTY ?= $(SG13G2_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SG13G2_CELL_SPICE ?= $(SG13G2_STDCELL)/spice/sg13g2_stdcell.spice
+
+# SYNTHESIS SCRIPT
+# The clock gate stays a black box through read_slang and is mapped to fixed
+# kit cells. The closing selections fail the run unless clk reaches exactly
+# one cell, the A input of an AND2.
+SEQ_YOSYS_SCRIPT = \
+  read_liberty -lib $(SG13G2_LIBERTY); \
+  read_slang rtl/drusk_seq.sv --top drusk_seq -G WAIT=$(SEQ_WAIT) \
+    --blackboxed-module drusk_seq_clock_gate; \
+  hierarchy -check -top drusk_seq; \
+  techmap -map scripts/drusk_seq_clock_gate_map.v; \
+  hierarchy -top drusk_seq; \
+  synth -top drusk_seq -flatten; \
+  dfflibmap -liberty $(SG13G2_LIBERTY); \
+  opt; \
+  abc -liberty $(SG13G2_LIBERTY); \
+  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+  opt_clean -purge; \
+  check -assert; \
+  select -assert-none t:$$*; \
+  select -assert-count 1 w:clk %co1 c:* %i; \
+  select -assert-count 1 w:clk %co1:+[A] t:sg13g2_and2_1 %i; \
+  tee -o build/drusk_seq_syn.stat stat -liberty $(SG13G2_LIBERTY); \
+  write_verilog -noattr -noexpr build/drusk_seq_syn.v
+
+.PHONY: seq
+
+seq: build/drusk_seq.vvp build/drusk_seq_syn.v build/drusk_seq.spice
+
+build/drusk_seq.vvp: rtl/drusk_seq_cosim.sv rtl/drusk_seq.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s drusk_seq_cosim -P drusk_seq_cosim.WAIT=$(SEQ_WAIT) -o $@ $^
+
+build/drusk_seq_syn.v: rtl/drusk_seq.sv scripts/drusk_seq_clock_gate_map.v
+	@mkdir -p $(@D)
+	$(YOSYS) -q -l build/drusk_seq_syn.log -p '$(SEQ_YOSYS_SCRIPT)'
+
+build/drusk_seq.spice: build/drusk_seq_syn.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< --kit-spice $(SG13G2_CELL_SPICE) -o $@
+
+# SMOKE BENCHES
+# ngspice runs from the repository root, where the decks find build/. A deck
+# exits non-zero when an edge is missing or late.
+SEQ_FIGURES = '^(t_|valid_after|idd_|FAIL|failures)'
+
+.PHONY: seq-smoke seq-pd
+
+seq-smoke: build/drusk_seq.vvp build/drusk_seq.spice
+	$(NGSPICE) -b bench/seq_smoke_cosim.sp > build/seq_smoke_cosim.log 2>&1; \
+	  status=$$?; grep -E $(SEQ_FIGURES) build/seq_smoke_cosim.log; exit $$status
+	$(NGSPICE) -b bench/seq_smoke_cells.sp > build/seq_smoke_cells.log 2>&1; \
+	  status=$$?; grep -E $(SEQ_FIGURES) build/seq_smoke_cells.log; exit $$status
+
+seq-pd: build/drusk_seq.spice
+	$(NGSPICE) -b bench/seq_pd_cells.sp > build/seq_pd_cells.log 2>&1; \
+	  status=$$?; grep -E $(SEQ_FIGURES) build/seq_pd_cells.log; exit $$status
