@@ -15,7 +15,7 @@ XRS RS VSS VSS rppd w=1u l=68u                      ; about 18 kOhm, 5.0 uA at t
 XMsw X PD VDDA VDDA sg13_lv_pmos w=0.2u l=8u        ; weak pull-up, off in power-down (R7)
 XMsn X NB VSS VSS sg13_lv_nmos w=2u l=1u            ; pulls X low once NB carries the unit current
 XMsd X PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u       ; holds the start-up off in power-down
-XMst PB X NB VSS sg13_lv_nmos w=0.5u l=0.5u         ; injects current from PB into NB while X is high
+XMst PB X VSS VSS sg13_lv_nmos w=1u l=0.5u          ; pulls PB down while X is high, so every mirror conducts
 
 * POWER-DOWN CLAMPS
 XMcn NB PD VSS VSS sg13_lv_nmos w=1u l=0.13u        ; every NMOS mirror off
