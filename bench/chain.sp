@@ -30,7 +30,7 @@ Vthp thpi 0 {0.40 + thr/2}
 Rthp thpi thp 1k
 Vthn thni 0 {0.40 - thr/2}
 Rthn thni thn 1k
-.param thr=5.8m
+.param thr=7.0m
 
 * JOT
 * GEN counts generated electrons (1 V each). Jot k of pattern 0, 1, 2 gets its electrons
@@ -66,7 +66,7 @@ Cvalid valid 0 20f
 
 .control
 save v(dout) v(valid) v(col) v(pd) v(jtx) v(jrst) v(xdut.vo) v(xdut.ap) v(xdut.an)
-tran 0.5n 23.5u
+tran 0.5n 24.2u
 let trel1 = 1.5u
 let trel2 = 17.5u
 

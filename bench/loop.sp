@@ -1,8 +1,13 @@
 * drusk CTIA loop gain in the amplify and reset states, and summing-node leakage
 
 * Each state has its own supplies and references, so the injections of one state do not
-* reach the other through a shared source resistance.
+* reach the other through a shared source resistance. Every column is a reset jot's source
+* follower on 1 pF, sunk by the bias block.
 Vfd fd 0 {vdd}
+
+* The CDS plates and DDA gates behind open switches have no DC path, and the operating
+* point does not converge without one. Each state holds them at VCM through 1 GOhm, which
+* does not reach VO.
 
 * AMPLIFY STATE
 * Cycles 11 to 16: RST open, SS of pair A closed, pair B read. The inductor closes the loop
@@ -19,9 +24,9 @@ Rpda pdai pda 1k
 Xba vddaa 0 pda cola nba pba drusk_bias
 Xa vddca 0 pda nba pba vcma cola rsta voa drusk_ctia
 Xcdsa vddaa 0 pda vcma voa qpa qna sraa ssaa rdaa srba ssba rdba qrsta drusk_cds
-XCqpa qpa 0 cparasitic c=0.75p
+XCqpa qpa 0 cparasitic c=0.75p                           ; DDA gates
 XCqna qna 0 cparasitic c=0.75p
-XMsfa vddaa fd cola 0 sg13_lv_nmos w=0.3u l=0.13u
+XMsfa vddaa fd cola 0 sg13_lv_nmos w=0.3u l=0.13u    ; jot source follower
 XCcola cola 0 cparasitic c=1p
 Vrsta rstai 0 0
 Rrsta rstai rsta 1k
@@ -62,9 +67,9 @@ Rpdr pdri pdr 1k
 Xbr vddar 0 pdr colr nbr pbr drusk_bias
 Xr vddar 0 pdr nbr pbr vcmr colr rstr vor drusk_ctia
 Xcdsr vddar 0 pdr vcmr vor qpr qnr srar ssar rdar srbr ssbr rdbr qrstr drusk_cds
-XCqpr qpr 0 cparasitic c=0.75p
+XCqpr qpr 0 cparasitic c=0.75p                           ; DDA gates
 XCqnr qnr 0 cparasitic c=0.75p
-XMsfr vddar fd colr 0 sg13_lv_nmos w=0.3u l=0.13u
+XMsfr vddar fd colr 0 sg13_lv_nmos w=0.3u l=0.13u    ; jot source follower
 XCcolr colr 0 cparasitic c=1p
 Vrstr rstri 0 {vdd}
 Rrstr rstri rstr 1k
@@ -92,9 +97,6 @@ Rhxbasr xcdsr.xb.as vcmr 1g
 Rhxbbsr xcdsr.xb.bs vcmr 1g
 Rhqpr qpr vcmr 1g
 Rhqnr qnr vcmr 1g
-
-* The CDS plates and DDA gates behind open switches have no DC path, and the operating
-* point does not converge without one. The 1 GOhm holds above are bench only.
 
 * LOOP INJECTION
 * The gate resistor between SUM and G is the break. A current across it stands for a series

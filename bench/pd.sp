@@ -15,9 +15,9 @@ Vpd pdi 0 {vdd}
 Rpd pdi pd 200
 Vvcm vcmi 0 0.40
 Rvcm vcmi vcm 100
-Vthp thpi 0 0.4029
+Vthp thpi 0 0.4035
 Rthp thpi thp 1k
-Vthn thni 0 0.3971
+Vthn thni 0 0.3965
 Rthn thni thn 1k
 
 * column held near its reset level by the jot array

@@ -20,9 +20,9 @@ Vpd pdi 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0)
 Rpd pdi pd 200
 Vvcm vcmi 0 0.40
 Rvcm vcmi vcm 100
-Vthp thpi 0 0.4029
+Vthp thpi 0 0.4035
 Rthp thpi thp 1k
-Vthn thni 0 0.3971
+Vthn thni 0 0.3965
 Rthn thni thn 1k
 
 * JOT

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from drusk import measure, phases  # noqa: E402
 
 VCM = 0.40
-THRESHOLD_PINS = 5.8e-3          # THP - THN, set once at tt
+THRESHOLD_PINS = 7.0e-3          # THP - THN, set once at tt
 CHARGES = (0.25, 0.75)           # electrons, either side of 0.5 e-
 LATCH_STEP = 0.25e-3             # staircase of the latch-only search
 LATCH_STEPS = 61
@@ -120,7 +120,7 @@ def parse(log):
 
 def main():
     work = Path(env("SIGNOFF_DIR"))
-    seed = int(env("SIGNOFF_SEED"))
+    seed = int(env("SIGNOFF_SEED") or 0)        # empty in a run without mismatch
     vdd = float(env("SIGNOFF_VDD"))
     text, levels = deck(vdd)
     (work / "threshold.sp").write_text(text)
@@ -149,7 +149,11 @@ def main():
         (s_low, _, q_low), (s_high, _, q_high) = [r for r in READS if r[1] == half]
         halves[half] = measure.threshold_from_two(q_low, v[f"y_{s_low}"], q_high, v[f"y_{s_high}"], trip)
     ks = [v[f"q_{s}"] / (v[f"vs_{s}"] - v[f"vr_{s}"]) for s, _, _ in READS]
-    gain_vo = [(v[f"vs_{s}"] - v[f"vr_{s}"]) / q for s, _, q in READS]
+    signal = {r: v[f"vs_{r[0]}"] - v[f"vr_{r[0]}"] for r in READS}
+    gain_vo = []
+    for half in ("a", "b"):
+        low, high = [r for r in READS if r[1] == half]
+        gain_vo.append((signal[high] - signal[low]) / (high[2] - low[2]))
     chosen = "a" if seed % 2 == 0 else "b"
 
     print(f"latch_trip_mv = {trip * 1e3:.4f}")

@@ -42,12 +42,12 @@ XBs VDDA VSS SS SSB1 SST1 SSB2 SST2 drusk_cds_phase
 XBd VDDA VSS RD RDB1 RDT1 RDB2 RDT2 drusk_cds_phase
 
 * SAMPLE SWITCHES
-XMrb BR SRT1 VCM VSS sg13_lv_nmos w=1u l=0.13u          ; plate at VCM, 0.8 V overdrive
-XMra1 AR SRT2 VO VSS sg13_lv_nmos w=2u l=0.13u          ; TG over the 0.30 to 0.78 V range, R x 3 pF about 5 ns
-XMra2 AR SRB2 VO VDDA sg13_lv_pmos w=4u l=0.13u
-XMsb BS SST1 VCM VSS sg13_lv_nmos w=1u l=0.13u
-XMsa1 AS SST2 VO VSS sg13_lv_nmos w=2u l=0.13u
-XMsa2 AS SSB2 VO VDDA sg13_lv_pmos w=4u l=0.13u
+XMrb BR SRT1 VCM VSS sg13_lv_nmos w=2u l=0.13u          ; plate at VCM, 0.7 V overdrive at ss
+XMra1 AR SRT2 VO VSS sg13_lv_nmos w=6u l=0.13u          ; TG over 0.30 to 0.78 V, under 2 kOhm at ss so CS settles with the CTIA
+XMra2 AR SRB2 VO VDDA sg13_lv_pmos w=6u l=0.13u
+XMsb BS SST1 VCM VSS sg13_lv_nmos w=2u l=0.13u
+XMsa1 AS SST2 VO VSS sg13_lv_nmos w=6u l=0.13u
+XMsa2 AS SSB2 VO VDDA sg13_lv_pmos w=6u l=0.13u
 
 * READ SWITCHES
 * The VO-side plates are shorted together, so QP - QN = k (VS - VR) with the common mode at VCM.
@@ -64,6 +64,6 @@ XMn2 T1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; drives the VCM-side sw
 XMp2 T1 B1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMn3 B2 T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; PMOS gates of the VO-side switches
 XMp3 B2 T1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMn4 T2 B2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; NMOS gates of the VO-side switches
-XMp4 T2 B2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMn4 T2 B2 VSS VSS sg13_lv_nmos w=1u l=0.13u            ; NMOS gates of the VO-side switches
+XMp4 T2 B2 VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 .ends
