@@ -21,7 +21,7 @@ Rthp thps thp 1k noisy=0
 Rthn thns thn 1k noisy=0
 
 * BLOCKS
-Xbias vdda 0 pd col nb pb drusk_bias
+Xbias vdda 0 pd col nb pb vdda drusk_bias
 Xdda vdda_dda 0 pd nb pb qp qn thp thn ap an drusk_dda
 Xlatch vdda 0 pd latch ap an cmp drusk_latch
 Ccmp cmp 0 5f

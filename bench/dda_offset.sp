@@ -17,7 +17,7 @@ Rthp cm thp 1k
 Rthn cm thn 1k
 
 * BLOCKS
-Xbias vdda 0 pd col nb pb drusk_bias
+Xbias vdda 0 pd col nb pb vdda drusk_bias
 Xdda vdda 0 pd nb pb qp qn thp thn ap an drusk_dda
 Xlatch vdda 0 pd latch ap an cmp drusk_latch
 

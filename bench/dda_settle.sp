@@ -32,7 +32,7 @@ Vls ls 0 PULSE(0 {vdd} 3.9u 1n 1n 99n 1u)
 Rls ls latch 1k
 
 * BLOCKS
-Xbias vdda 0 pd col nb pb drusk_bias
+Xbias vdda 0 pd col nb pb vdda drusk_bias
 Xdda vdda_dda 0 pd nb pb qp qn thp thn ap an drusk_dda
 Xlatch vdda_latch 0 pd latch ap an cmp drusk_latch
 Ccmp cmp 0 5f

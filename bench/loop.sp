@@ -21,7 +21,7 @@ Vcma vcmai 0 0.40
 Rcma vcmai vcma 100
 Vpda pdai 0 0
 Rpda pdai pda 1k
-Xba vddaa 0 pda cola nba pba drusk_bias
+Xba vddaa 0 pda cola nba pba vddaa drusk_bias
 Xa vddca 0 pda nba pba vcma cola rsta voa drusk_ctia
 Xcdsa vddaa 0 pda vcma voa qpa qna sraa ssaa rdaa srba ssba rdba qrsta drusk_cds
 XCqpa qpa 0 cparasitic c=0.75p                           ; DDA gates
@@ -64,7 +64,7 @@ Vcmr vcmri 0 0.40
 Rcmr vcmri vcmr 100
 Vpdr pdri 0 0
 Rpdr pdri pdr 1k
-Xbr vddar 0 pdr colr nbr pbr drusk_bias
+Xbr vddar 0 pdr colr nbr pbr vddar drusk_bias
 Xr vddar 0 pdr nbr pbr vcmr colr rstr vor drusk_ctia
 Xcdsr vddar 0 pdr vcmr vor qpr qnr srar ssar rdar srbr ssbr rdbr qrstr drusk_cds
 XCqpr qpr 0 cparasitic c=0.75p                           ; DDA gates
@@ -115,7 +115,7 @@ Vddl supl 0 {vdd}
 Rddl supl vddal 1
 Vcml vcmli 0 0.40
 Rcml vcmli vcml 100
-Xbl vddal 0 0 coll nbl pbl drusk_bias
+Xbl vddal 0 0 coll nbl pbl vddal drusk_bias
 Xl vddal 0 0 nbl pbl vcml coll 0 vol drusk_ctia
 XMsfl vddal fd coll 0 sg13_lv_nmos w=0.3u l=0.13u
 XCcoll coll 0 cparasitic c=1p
@@ -126,7 +126,7 @@ Vddh suph 0 {vdd}
 Rddh suph vddah 1
 Vcmh vcmhi 0 0.40
 Rcmh vcmhi vcmh 100
-Xbh vddah 0 0 colh nbh pbh drusk_bias
+Xbh vddah 0 0 colh nbh pbh vddah drusk_bias
 Xh vddah 0 0 nbh pbh vcmh colh 0 voh drusk_ctia
 XMsfh vddah fd colh 0 sg13_lv_nmos w=0.3u l=0.13u
 XCcolh colh 0 cparasitic c=1p

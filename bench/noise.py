@@ -75,13 +75,15 @@ def column_deck():
     return "\n".join(["* column gain", *head(), f".include {ROOT / 'bench/jot.spice'}",
                       "Vdda vdda 0 {vdd}", "Vpd pd 0 0",
                       "Vrst jrst 0 PULSE(0 {vdd} 100n 1n 1n 100n 10u)",
+                      # the operating point of the follower is taken with the reset gate on
                       "Vtx jtx 0 PULSE(0 {vdd} 1.5u 1n 1n 100n 10u)",
                       f"Vgen gen 0 PWL(0 0 0.5u 0 1u {ELECTRONS})",
                       "Xjot vdda 0 jrst jtx col gen jot",
-                      "Xbias vdda 0 pd col nb pb drusk_bias",
+                      "Xbias vdda 0 pd col nb pb vdda drusk_bias",
                       ".control", "tran 0.5n 2.5u",
                       "meas tran col_before find v(col) at=1.4u",
                       "meas tran col_after find v(col) at=2.4u",
+                      "alter vrst dc = 1.2",
                       "op",
                       "let gm_sf = @n.xjot.xmsf.nsg13_lv_nmos[gm]",
                       "let gds_sf = @n.xjot.xmsf.nsg13_lv_nmos[gds]",
@@ -101,11 +103,16 @@ def sampling_deck(r_out, col_dc, temp_c):
         # VCM: a resistor's open-circuit noise copied onto an ideal source at the port limit
         f"Rvn vn 0 {r_vcm_noise:.6g}", f"Evcm vcme 0 vn 0 1", f"Vvcm vcmd vcme {VCM}",
         f"Rvcm vcmd vcm {VCM_IMPEDANCE} noisy=0",
-        "Xbias vdda 0 pd col nb pb drusk_bias",
+        "Xbias vdda 0 pd col nb pb lo drusk_bias",
+        "Rhng xbias.ng nb 1e9 noisy=0",
         "Xctia vdda 0 pd nb pb vcm col lo vo drusk_ctia",
         "Xcds vdda 0 pd vcm vo qp qn lo hi lo lo lo lo hi drusk_cds",
-        # the summing node's charge was set by the last reset: a DC path far below the band
-        "Rdc xctia.sum vo 1e13 noisy=0",
+        # The summing node's charge was set by the last reset, so an inductor closes the loop
+        # at DC only. The plates behind open switches are held at VCM far below the band.
+        "Ldc vo xctia.sum 1e12",
+        *[f"Rh{pair}{plate} xcds.x{pair}.{plate} vcm 1e9 noisy=0"
+          for pair in "ab" for plate in ("ar", "br", "as", "bs") if (pair, plate) not in
+          (("a", "as"), ("a", "bs"))],
         ".control",
         "op",
         "let vo_dc = v(vo)",
@@ -134,10 +141,10 @@ def read_deck(temp_c):
         f"Vthp thpi 0 {VCM + half}", "Rthp thpi thp 1k",
         f"Vthn thni 0 {VCM - half}", "Rthn thni thn 1k",
         "Vcol col 0 0.45",
-        "Xbias vdda 0 pd col nb pb drusk_bias",
+        "Xbias vdda 0 pd col nb pb vdda drusk_bias",
         "Xdda vdda 0 pd nb pb qp qn thp thn ap an drusk_dda",
-        "Vlatch latch 0 0",
-        "Xlatch vdda 0 pd latch ap an cmp drusk_latch",
+        # the latch's input gates; its own noise is not in this configuration
+        "XCap ap 0 cparasitic c=10f", "XCan an 0 cparasitic c=10f",
         ".control",
         "op",
         "ac lin 1 10k 10k",

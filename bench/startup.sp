@@ -12,12 +12,12 @@ Vcol col 0 0.4
 * FIRST CASE: POWER-DOWN RELEASE (SUPPLY UP FROM THE START)
 Vsup1 sup1 0 {vdd}
 Rsup1 sup1 vdda1 10
-Xb1 vdda1 0 pd col1 nb1 pb1 drusk_bias
+Xb1 vdda1 0 pd col1 nb1 pb1 vdda1 drusk_bias
 Vcol1 col1 0 0.4
 Xload1 vdda1 0 nb1 pb1 bias_load
 
 * SECOND CASE: SUPPLY RAMP WITH PD LOW
-Xb2 vdda 0 0 col nb2 pb2 drusk_bias
+Xb2 vdda 0 0 col nb2 pb2 vdda drusk_bias
 Xload2 vdda 0 nb2 pb2 bias_load
 
 * BIAS LOADS

@@ -73,7 +73,7 @@ def deck(vdd):
              "Vpd pd 0 0",
              f"Vgen gen 0 {generation_pwl()}",
              "Xjot vdda 0 jrst jtx col gen jot",
-             "Xbias vdda 0 pd col nb pb drusk_bias",
+             "Xbias vdda 0 pd col nb pb rst drusk_bias",
              "Xctia vdda 0 pd nb pb vcm col rst vo drusk_ctia",
              "Xcds vdda 0 pd vcm vo qp qn sra ssa rda srb ssb rdb qrst drusk_cds",
              "Xdda vdda 0 pd nb pb qp qn thp thn ap an drusk_dda",

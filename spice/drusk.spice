@@ -1,7 +1,7 @@
 .subckt drusk VDDA VDDD VSS COL VCM THP THN CLK PD JRST JTX DOUT VALID
 
 * ANALOG CHANNEL
-Xbias VDDA VSS PD COL NB PB drusk_bias
+Xbias VDDA VSS PD COL NB PB RST drusk_bias
 Xctia VDDA VSS PD NB PB VCM COL RST VO drusk_ctia
 Xcds VDDA VSS PD VCM VO QP QN SRA SSA RDA SRB SSB RDB QRST drusk_cds
 Xdda VDDA VSS PD NB PB QP QN THP THN AP AN drusk_dda

@@ -1,4 +1,4 @@
-.subckt drusk_bias VDDA VSS PD COL NB PB
+.subckt drusk_bias VDDA VSS PD COL NB PB TRK
 
 * POWER-DOWN LOGIC
 XMpdp PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u   ; static inverter, no speed needed
@@ -22,7 +22,17 @@ XMcn NB PD VSS VSS sg13_lv_nmos w=1u l=0.13u        ; every NMOS mirror off
 XMcp PB PDB VDDA VDDA sg13_lv_pmos w=2u l=0.13u     ; every PMOS mirror off
 
 * COLUMN SINK
-XMcol COL NB VSS VSS sg13_lv_nmos w=2u l=1u         ; NMOS unit, 5 uA from the column line
+* The sink's gate tracks NB while TRK is high (the CTIA reset) and is held on CH from the
+* reset sample to the signal sample, so the bias core's noise is the same in both samples
+* and the CDS removes it.
+XMcol COL NG VSS VSS sg13_lv_nmos w=2u l=1u         ; NMOS unit, 5 uA from the column line
+XMtr NG TRKI NB VSS sg13_lv_nmos w=0.3u l=0.13u     ; track switch, 0.4 V from its gate drive
+XCh NG VSS cap_cmim w=12u l=12u mm_ok=1             ; 216 fF, kT/C 0.14 mV frozen over both samples
+XMhd NG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; sink off in power-down
+XMt1 TRKB TRK VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; local buffer of the phase
+XMt2 TRKB TRK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
+XMt3 TRKI TRKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMt4 TRKI TRKB VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 
 * WIRE LOAD
 XCnb NB VSS cparasitic c=100f                       ; estimated route to the CTIA, DDA and sink
