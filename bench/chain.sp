@@ -11,10 +11,13 @@
 .param slot1={trel1 + 550n} slot2={trel2 + 550n}
 
 * SUPPLIES
+* Each supply pin sees 2 ohm and 100 pF of the chip's decoupling.
 Vdda sa 0 {vdd}
 Rdda sa vdda 2
+Cdda vdda 0 100p
 Vddd sd 0 {vdd}
 Rddd sd vddd 2
+Cddd vddd 0 100p
 
 * CLOCK AND POWER-DOWN
 Vclk ck 0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)

@@ -16,7 +16,8 @@ Cap ap 0 100f
 Can an 0 100f
 
 * STROBE
-Vls ls 0 PULSE(0 {vdd} 4n 1n 1n 5n 20n)
+* CMP is read 40 ns after the strobe, inside the 50 ns that the sequencer allows.
+Vls ls 0 PULSE(0 {vdd} 4n 1n 1n 45n 100n)
 Rls ls latch 1k
 Clatch latch 0 20f
 Xlatch vdda 0 pd latch ap an cmp drusk_latch
@@ -30,9 +31,9 @@ set high = 0.02
 repeat 14
   let middle = ($low + $high) / 2
   alter vdiff dc = middle
-  tran 20p 9n
-  meas tran decision find v(cmp) at=8.5n
-  meas tran supply find v(vdda) at=8.5n
+  tran 20p 45n
+  meas tran decision find v(cmp) at=44n
+  meas tran supply find v(vdda) at=44n
   if decision gt (supply / 2)
     set high = "$&middle"
   else

@@ -5,8 +5,10 @@
 
 Vdda sa 0 {vdd}
 Rdda sa vdda 2
+Cdda vdda 0 100p
 Vddd sd 0 {vdd}
 Rddd sd vddd 2
+Cddd vddd 0 100p
 
 * PD is high from the start, so only leakage and the clock input gate draw current.
 Vclk ck 0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)

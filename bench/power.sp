@@ -5,12 +5,15 @@
 .include bench/jot.spice
 
 * SUPPLIES
+* Each supply pin sees 2 ohm and 100 pF of the chip's decoupling.
 * The jot's pixel supply is the bench's own; the column current that the macro sinks is
 * charged to the macro at its supply voltage.
 Vdda sa 0 {vdd}
 Rdda sa vdda 2
+Cdda vdda 0 100p
 Vddd sd 0 {vdd}
 Rddd sd vddd 2
+Cddd vddd 0 100p
 Vpix vpix 0 {vdd}
 
 * CLOCK, POWER-DOWN AND REFERENCES

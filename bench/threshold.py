@@ -14,17 +14,16 @@ VCM = 0.40
 THRESHOLD_PINS = 7.0e-3          # THP - THN, set once at tt
 CHARGES = (0.25, 0.75)           # electrons, either side of 0.5 e-
 LATCH_STEP = 0.25e-3             # staircase of the latch-only search
-LATCH_STEPS = 61
+LATCH_STEPS = 45
 LATCH_PERIOD = 100e-9
 
-# The first slot only settles the channel; then each half sees the low charge and the high.
-SCHEDULE = [(0, "a", 0.0), (1, "b", 0.0),
-            (2, "a", CHARGES[0]), (3, "b", CHARGES[0]),
-            (4, "a", CHARGES[1]), (5, "b", CHARGES[1]),
-            (6, "a", 0.0), (7, "b", 0.0)]
+# The channel starts from its operating point; each half sees the low charge and the high.
+SCHEDULE = [(0, "a", CHARGES[0]), (1, "b", CHARGES[0]),
+            (2, "a", CHARGES[1]), (3, "b", CHARGES[1]),
+            (4, "a", 0.0)]
 # (read slot, half, charge): a jot sampled in slot s is read in slot s + 1
-READS = [(3, "a", CHARGES[0]), (4, "b", CHARGES[0]), (5, "a", CHARGES[1]), (6, "b", CHARGES[1])]
-STOP_SLOT = 7
+READS = [(1, "a", CHARGES[0]), (2, "b", CHARGES[0]), (3, "a", CHARGES[1]), (4, "b", CHARGES[1])]
+STOP_SLOT = 5
 
 
 def env(name):
@@ -66,7 +65,7 @@ def deck(vdd):
              f".include {env('SIGNOFF_HEADER')}",
              f".include {env('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'bench/jot.spice'}",
-             "Vdda sa 0 {vdd}", "Rdda sa vdda 2",
+             "Vdda sa 0 {vdd}", "Rdda sa vdda 2", "Cdda vdda 0 100p",
              f"Vvcm vcmi 0 {VCM}", "Rvcm vcmi vcm 100",
              f"Vthp thpi 0 {VCM + THRESHOLD_PINS / 2}", "Rthp thpi thp 1k",
              f"Vthn thni 0 {VCM - THRESHOLD_PINS / 2}", "Rthn thni thn 1k",
@@ -106,7 +105,7 @@ def deck(vdd):
                     f"meas tran c_{slot} find v(cmp) at={t_strobe + 45e-9:.6g}"]
     for i, (_, stop_strobe) in enumerate(strobes):
         control.append(f"meas tran lo_{i} find v(cmpo) at={stop_strobe + 15e-9:.6g}")
-    control += [f"meas tran col_reset find v(col) at={phases.slot_start(2) + 8 * phases.CYCLE:.6g}",
+    control += [f"meas tran col_reset find v(col) at={phases.slot_start(1) + 8 * phases.CYCLE:.6g}",
                 ".endc", ".end"]
     return "\n".join(lines + control) + "\n", levels
 

@@ -27,7 +27,8 @@ XMcp PB PDB VDDA VDDA sg13_lv_pmos w=2u l=0.13u     ; every PMOS mirror off
 * and the CDS removes it.
 XMcol COL NG VSS VSS sg13_lv_nmos w=2u l=1u         ; NMOS unit, 5 uA from the column line
 XMtr NG TRKI NB VSS sg13_lv_nmos w=0.3u l=0.13u     ; track switch, 0.4 V from its gate drive
-XCh NG VSS cap_cmim w=12u l=12u mm_ok=1             ; 216 fF, kT/C 0.14 mV frozen over both samples
+XMtd NG TRKB NG VSS sg13_lv_nmos w=0.15u l=0.13u    ; half-size dummy takes back the channel charge
+XCh NG VSS cap_cmim w=26u l=26u mm_ok=1             ; 1 pF, so the JTX kick through the sink's Cgd moves NG 0.2 mV
 XMhd NG PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; sink off in power-down
 XMt1 TRKB TRK VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; local buffer of the phase
 XMt2 TRKB TRK VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u

@@ -11,7 +11,9 @@ XMb5 CKB LATCH VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XMb6 CKB PDB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 
 * STRONGARM
-XMt T CKB VDDA VDDA sg13_lv_pmos w=8u l=0.13u            ; 1 mV decides in 2.5 ns at ss (delay_ss)
+* A weak tail lengthens the integration before regeneration. An 8 um by 0.13 um tail
+* gave 1.5 and 2.5 mV sigma at tt and ff, and this one about 0.9 and 1.1 mV.
+XMt T CKB VDDA VDDA sg13_lv_pmos w=1u l=0.5u             ; 1 mV decides in 4.9 ns at ss (delay_ss)
 XMia DA AP T VDDA sg13_lv_pmos w=24u l=1.2u ng=4          ; 29 um2, 0.41 mV sigma each, about 1.5 mV sigma in all
 XMib DB AN T VDDA sg13_lv_pmos w=24u l=1.2u ng=4          ; as XMia
 XMpa OA OB DA VDDA sg13_lv_pmos w=2u l=0.2u              ; small, their mismatch adds 0.4 mV
