@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from drusk import measure  # noqa: E402
 
 VCM = 0.40
-THRESHOLD_PINS = 7.0e-3
+THRESHOLD_PINS = 6.5e-3
 VCM_NOISE = 5e-9              # port limit of the VCM pin, V/rtHz
 VCM_IMPEDANCE = 100.0         # port limit of the VCM pin, ohm
 CDS_INTERVAL = 450e-9         # end of SR (cycle 8) to end of SS (cycle 17)

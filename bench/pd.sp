@@ -17,9 +17,9 @@ Vpd pdi 0 {vdd}
 Rpd pdi pd 200
 Vvcm vcmi 0 0.40
 Rvcm vcmi vcm 100
-Vthp thpi 0 0.4035
+Vthp thpi 0 0.40325
 Rthp thpi thp 1k
-Vthn thni 0 0.3965
+Vthn thni 0 0.39675
 Rthn thni thn 1k
 
 * column held near its reset level by the jot array

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from drusk import measure, phases  # noqa: E402
 
 VCM = 0.40
-THRESHOLD_PINS = 7.0e-3          # THP - THN, set once at tt
+THRESHOLD_PINS = 6.5e-3          # THP - THN, set once at tt
 CHARGES = (0.25, 0.75)           # electrons, either side of 0.5 e-
 LATCH_STEP = 0.25e-3             # staircase of the latch-only search
 LATCH_STEPS = 45

@@ -45,7 +45,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 | VSS | ground | common ground and substrate |
 | COL | analog in | column line; the macro sinks the column bias current (5 uA at tt) from it |
 | VCM | analog in | 0.40 V reference; source impedance at most 100 ohm, noise at most 5 nV/rtHz from 1 kHz to 100 MHz |
-| THP, THN | analog in | threshold pins, centred on VCM; THP - THN = 5.8 mV sets 0.5 e- |
+| THP, THN | analog in | threshold pins, centred on VCM; THP - THN = 6.5 mV sets 0.5 e- at tt |
 | CLK | digital in | 20 MHz clock, 20 cycles per jot |
 | PD | digital in | power-down, active high, asynchronous; it also resets the sequencer |
 | JRST, JTX | digital out | jot reset and transfer gate timing, 1.2 V CMOS, both high in power-down |
@@ -56,4 +56,64 @@ The VCM noise limit follows from the CTIA, which passes noise on VCM to VO with 
 about 12 against 10 for the column. A shared buffer of 20 nV/rtHz would add about 0.24 e-
 on its own, so the noise bench models a source at the 5 nV/rtHz limit.
 
-BLOCKS_AND_TIMING
+## Blocks
+
+Each leaf block is one subcircuit under `spice/`, made of kit devices only, with the reason
+for each size beside the device. The sizes cite the gm/ID tables that `scripts/gmid.py`
+sweeps from the kit (`build/tables/gmid_{tt,ss,ff}.csv`) and the delay tables of
+`scripts/latch_delay.py`.
+
+| Block | Circuit |
+|---|---|
+| `drusk_bias` | constant-gm beta multiplier on rppd (5 uA units at tt), start-up that pulls PB down, every bias gate at its rail in power-down; the column sink's gate is sampled from NB during RST and held on 1 pF until the next reset |
+| `drusk_ctia` | folded-cascode OTA with a PMOS pair at VCM, Cf of one 50 fF cap_cmim unit and Cin of ten, T-switch reset with its midpoint at VCM, VO clamped in power-down |
+| `drusk_cds` | two pairs of 3 pF capacitors (four 750 fF units each), bottom-plate sampling, read by shorting the VO-side plates so QP - QN = k (VS - VR), gate reset of the DDA |
+| `drusk_dda` | differential-difference preamplifier: cascoded PMOS signal pair, threshold pair at a quarter of its gm, NMOS loads with a local common-mode loop |
+| `drusk_latch` | StrongARM with PMOS inputs and a NAND latch that holds CMP between strobes |
+| `drusk_seq` | SystemVerilog sequencer (`rtl/drusk_seq.sv`) with a static clock gate; an Icarus co-simulation view and a kit-cell netlist synthesised by Yosys |
+| `drusk` | the top level (`spice/drusk.spice`): the leaves, the sequencer, output buffers on JRST, JTX, DOUT and VALID, and estimated wire loads |
+
+## Timing
+
+One jot takes one slot of 20 cycles at 20 MHz. Pair P samples jot k while pair P'
+holds jot k-1 for the quantizer, and the pairs swap at each slot boundary.
+
+| Phase | Cycles | Purpose |
+|---|---|---|
+| JRST | 0 to 1 | reset the floating diffusion |
+| RST | 0 to 4 | reset Cf; the column sink's gate tracks NB |
+| SR of P | 0 to 7 | CR samples the CTIA reset level |
+| JTX | 9 to 10 | transfer the jot's charge |
+| SS of P | 11 to 16 | CS samples the amplified signal |
+| QRST | 0 to 1 | reset the DDA gates to VCM |
+| RD of P' | 2 to 19 | connect P' to the DDA |
+| LATCH | 18 to 19 | strobe the StrongARM |
+
+DOUT carries jot k from the start of slot k + 2. After PD falls, PD is synchronised in two
+or three cycles, JRST and JTX are released, the sequencer waits W = 8 cycles and then runs
+slots, so the first VALID bit arrives 2.50 us after the release (co-simulation and kit-cell
+views agree within 0.3 ns). Jot 0's exposure runs from the release to its JTX, about
+0.9 us.
+
+## Testbenches
+
+The jot is a bench model (`bench/jot.spice`). Its floating diffusion moves 420 uV per
+electron, an sg13_lv follower drives a 0.5 pF column, and the row driver lifts the reset
+gate to 1.8 V for a hard reset. Electrons are delivered as an exact charge when JTX is
+high, and photocurrent keeps arriving during power-down. Supplies come through 2 ohm and
+100 pF, clocks through 50 ohm with 1 ns edges, VCM through 100 ohm and the threshold pins
+through 1 kOhm. Every simulation runs on one thread with gmin = 1e-15 S (see
+`doc/notes/gmin-stepping-leak.rst`).
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| chain | whole macro with the sequencer in co-simulation; PD with photocurrent, release, 12 jots of 0, 1, 2 e-, then a second power-down and a release whose first jot holds 1 e- | correct_bits, wake_us, correct2 |
+| threshold | the five blocks with bench-driven phases, one transient per sample: 0.25 and 0.75 e- on each half, preamp output before the strobe, latch trip from a staircase on a latch-only instance | threshold_e (the half chosen by the seed's parity), both halves, split_e, k_cds |
+| noise | .noise of the sampling configuration (CTIA into CS, VCM at its port limit) through the CDS transfer, and of the read configuration (a CDS pair on the DDA) | noise_e and its parts |
+| power | whole macro with the sequencer as kit cells, three slots once running | power_mw |
+| pd | whole macro in power-down with the clock running, sequencer as kit cells | idd_ua |
+| loop | CTIA loop gain in the amplify and reset switch states, Tian's double injection | pm_amplify_deg, pm_reset_deg, leak_sum_pa |
+| startup | bias after PD release and after a 10 us supply ramp, settling to 0.05% | start_us |
+
+The noise figure is an estimate from .noise with each clocked configuration held static,
+because ngspice has no periodic noise analysis. The latch's own noise is not in it yet.
