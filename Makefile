@@ -13,11 +13,12 @@ build/tables/gmid_tt.csv: scripts/gmid.py drusk/kit.py
 
 include $(wildcard mk/*.mk)
 
-test: all
+test: all seq-smoke-cosim
 	$(PYTHON) -m pytest -q tests
 
 chain: all
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --out build/chain
+	@grep -E '^(jot|second jot) ' build/chain/spec/chain/tt/run.log
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -90,7 +90,7 @@ def deck(vdd):
     stop = phases.slot_start(STOP_SLOT)
     control = [".control",
                "save v(vo) v(qp) v(qn) v(ap) v(an) v(cmp) v(cmpo) v(col)",
-               f"tran 0.5n {stop:.6g}",
+               f"tran 1n {stop:.6g} 0 2n",
                "let dap = v(ap) - v(an)",
                "let dqp = v(qp) - v(qn)"]
     for slot, half, _ in READS:

@@ -52,11 +52,13 @@ build/drusk_seq.spice: build/drusk_seq_syn.v scripts/verilog_to_spice.py
 # exits non-zero when an edge is missing or late.
 SEQ_FIGURES = '^(t_|valid_after|idd_|FAIL|failures)'
 
-.PHONY: seq-smoke seq-pd
+.PHONY: seq-smoke seq-smoke-cosim seq-pd
 
-seq-smoke: build/drusk_seq.vvp build/drusk_seq.spice
+seq-smoke-cosim: build/drusk_seq.vvp
 	$(NGSPICE) -b bench/seq_smoke_cosim.sp > build/seq_smoke_cosim.log 2>&1; \
 	  status=$$?; grep -E $(SEQ_FIGURES) build/seq_smoke_cosim.log; exit $$status
+
+seq-smoke: seq-smoke-cosim build/drusk_seq.spice
 	$(NGSPICE) -b bench/seq_smoke_cells.sp > build/seq_smoke_cells.log 2>&1; \
 	  status=$$?; grep -E $(SEQ_FIGURES) build/seq_smoke_cells.log; exit $$status
 

@@ -9,11 +9,10 @@ large drain capacitance of the input pair. A larger input pair made this worse (
 with 20 um by 1 um inputs and larger cross-coupled PMOS).
 
 DA and DB are now left floating in reset. They rest near the PMOS threshold, so that part
-of the offset disappears. With 24 um by 1.2 um inputs and 3 um by 0.4 um cross-coupled NMOS
-the offset is about 1.5 mV sigma (bench/latch_offset.sp, 20 samples). Disabling mismatch
-device by device showed the input pair, the NMOS pair, the PMOS pair and the rest
-contributing about 1.2, 1.0, 0.4 and 0.4 mV before the NMOS pair was enlarged.
+of the offset disappears. With the same 20 um by 1 um inputs the offset fell to 1.7 mV
+sigma. An NMOS switch that shorted DA to DB in reset made it worse again (1.75 mV at tt,
+3.1 mV at ff), because its own threshold mismatch injects charge when CKB falls.
 
-Floating nodes keep some memory of the last decision. A strobe 20 ns after a 10 mV
-decision of the opposite sign moved the trip point by 0.1 mV at the latch input, which is
-4 uV at the preamp input. In the channel the strobes are 1 us apart.
+Floating nodes keep some memory of the last decision. In the final latch a strobe 20 ns
+after a 10 mV decision of the opposite sign moves the trip point by 0.03 mV at the latch
+input, about 1 uV at the preamp input. In the channel the strobes are 1 us apart.
