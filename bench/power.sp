@@ -48,7 +48,7 @@ let t2 = t1 + 3u
 meas tran idda avg i(vdda) from=$&t1 to=$&t2
 meas tran iddd avg i(vddd) from=$&t1 to=$&t2
 meas tran icol avg i(vcol) from=$&t1 to=$&t2
-let power_mw = -1e3 * 1.2 * (idda + iddd) + 1e3 * 1.2 * icol
+let power_mw = -1e3 * 1.2 * (idda + iddd) + 1e3 * 1.2 * abs(icol)
 let analog_uw = -1e6 * 1.2 * idda
 let digital_uw = -1e6 * 1.2 * iddd
 print analog_uw digital_uw

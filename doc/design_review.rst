@@ -40,6 +40,8 @@ the covering figure does not meet its target yet; the pending list carries it.
      - SR and SS opened on the edges that raise JTX and LATCH; 1 ns of skew puts 0.4 e- on CR.
      - risks correct_bits and threshold_mean
      - SR over cycles 0 to 7 and SS over 11 to 16; JRST and JTX leave through output buffers.
+       Open: at ss the CTIA is still rising out of the JTX kick when SS ends, which moves
+       the threshold to about 1 e-.
      - chain bench at every corner; phase timing test in tests/test_phases.py.
    * - R5
      - With RST closed and no capacitor on VO the reset-mode margin falls to 42 to 53 degrees.
@@ -68,6 +70,8 @@ the covering figure does not meet its target yet; the pending list carries it.
      - A sink at 95% at 0.9 us drifts 1.8% between the samples of the first 0 e- jot at ss.
      - risks correct_bits and wakeup at ss
      - Bias settling to 0.05% measured by start_us; the wait W is a parameter of 8 to 14.
+       Open: the column sink settles in 0.68 us at ss, above the plan's 0.6 us, since its
+       gate is held on 1 pF between the samples.
      - startup bench; chain bench counts the wake-up only with correct bits.
    * - R10
      - Active power missed the sequencer, and noise missed the DDA and the latch.

@@ -5,7 +5,7 @@
 * CKB is low while LATCH is high and PD is low. In power-down the latch stays in reset.
 XMb1 PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u          ; static, minimum
 XMb2 PDB PD VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-XMb3 CKB LATCH NB1 VSS sg13_lv_nmos w=1u l=0.13u         ; NAND2, 0.18 to 0.32 ns from LATCH to CKB (delay_ff, delay_ss)
+XMb3 CKB LATCH NB1 VSS sg13_lv_nmos w=1u l=0.13u         ; NAND2, 0.14 to 0.25 ns from LATCH to CKB (delay_ff, delay_ss)
 XMb4 NB1 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMb5 CKB LATCH VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XMb6 CKB PDB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
@@ -14,11 +14,11 @@ XMb6 CKB PDB VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 * A weak tail lengthens the integration before regeneration. An 8 um by 0.13 um tail
 * gave 1.5 and 2.5 mV sigma at tt and ff, and this one about 0.9 and 1.1 mV.
 XMt T CKB VDDA VDDA sg13_lv_pmos w=1u l=0.5u             ; 1 mV decides in 4.9 ns at ss (delay_ss)
-XMia DA AP T VDDA sg13_lv_pmos w=24u l=1.2u ng=4          ; 29 um2, 0.41 mV sigma each, about 1.5 mV sigma in all
+XMia DA AP T VDDA sg13_lv_pmos w=24u l=1.2u ng=4          ; 29 um2, 0.41 mV sigma each, 0.6 mV of the latch offset at tt
 XMib DB AN T VDDA sg13_lv_pmos w=24u l=1.2u ng=4          ; as XMia
-XMpa OA OB DA VDDA sg13_lv_pmos w=2u l=0.2u              ; small, their mismatch adds 0.4 mV
+XMpa OA OB DA VDDA sg13_lv_pmos w=2u l=0.2u              ; small for speed, adds 0.3 mV sigma at tt
 XMpb OB OA DB VDDA sg13_lv_pmos w=2u l=0.2u
-XMna OA OB VSS VSS sg13_lv_nmos w=3u l=0.4u              ; 1.2 um2, adds about 0.6 mV
+XMna OA OB VSS VSS sg13_lv_nmos w=3u l=0.4u              ; 1.2 um2, adds 0.44 mV sigma at tt
 XMnb OB OA VSS VSS sg13_lv_nmos w=3u l=0.4u
 
 * RESET

@@ -35,7 +35,7 @@ figure comes from them.
 | threshold_sigma | at most 0.15 e- | 0.103 | 0.196 | not run | threshold | pending |
 | noise | at most 0.2 e- | 0.186 | 0.156 | 0.176 | noise | met (estimate) |
 | pd_current | at most 2 uA | | | 1.13 | pd | met |
-| active_power | at most 0.55 mW | POWER_MW | | | power | POWER_STATUS |
+| active_power | at most 0.55 mW | 0.31 | | | power | met |
 | ctia_pm_amplify | at least 60 deg | 109.5 | 120.1 | 109.2 | loop | met |
 | ctia_pm_reset | at least 60 deg | 86.0 | 90.8 | 85.6 | loop | met |
 | bias_startup | at most 1.0 us | 0.58 | 0.68 | 0.51 | startup | met |
@@ -48,12 +48,16 @@ the clipping that the JTX kick causes when SS ends, and at ff the thin-oxide jot
 leaks about 0.5 pA from FD. The column sink settles within 0.05% in 0.68 us at ss, against
 the 0.6 us that the plan asks of the bias.
 
+The power run at tt drew 241 uA from VDDA and 13 uA from VDDD, and the macro sank 5.6 uA
+from the column, 0.31 mW in all at 1.2 V. That run printed 0.298 mW because the column
+current was subtracted; the bench now adds it.
+
 The noise figure is 0.186 e- at tt against the 0.10 e- of the plan's budget. The CTIA's
 input pair (L = 0.13 um, with its flicker noise) and the column sink's own channel noise
 lead the listing of generators.
 
 CPU time of one run of each bench on this machine, measured with one thread per ngspice
-run: chain 11 min, threshold 2 min a sample (60 samples), noise 20 s, power POWER_CPU,
+run: chain 11 min, threshold 2 min a sample (60 samples), noise 20 s, power 25 min,
 pd 4 min, loop 10 s, startup 7 s, and the start-up fault three runs of 7 s. Sign-off runs
 benches in parallel on every core.
 
