@@ -27,8 +27,9 @@ CTIA is still rising out of the JTX kick at the end of SS (VO 409.3 mV at cycle 
 412.3 mV at cycle 19.9). At ff the jot follower's gate current (0.5 pA at 85 C, thin
 oxide) drains FD by about 0.35 mV over the 450 ns between the samples.
 
-The pins were then set to 6.5 mV, which puts tt at 0.5 e-; the sign-off run records the
-figures of that setting in the README.
+The pins were then set to 6.5 mV, which put tt at 0.48 e- without mismatch. The sign-off
+run with that setting gave means of 0.50, 1.04 and 0.20 e- over the mismatch samples at
+tt, ss and ff, with sigmas of 0.108, 0.209 and 0.217 e-.
 
 Next
 ----

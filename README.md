@@ -22,35 +22,34 @@ preamplifier (DDA) and a StrongARM latch.
 ## Results
 
 First cut, all blocks as schematics with estimated wire loads; nothing is drawn yet. Each
-figure comes from the schematic, in a `signoff sim` run of the named bench at the named
-corner on this revision (threshold: the 20-sample mismatch run of `signoff run`, stopped
-after 17 samples at tt and 11 at ss). The model and the layouts do not exist yet, so no
+figure comes from the schematic, in the `signoff run` of this revision on a clean clone
+(the CI run).
+Threshold figures are the mean and sigma of the mismatch samples that gave a figure (16,
+17 and 19 of 20 at tt, ss and ff; see `doc/notes/latch-search-misses.rst`). The model and the layouts do not exist yet, so no
 figure comes from them.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | correct_bits_tt, correct_bits | 12 of 12 | 12 | 8 | 12 | chain | met at tt; pending at ss |
 | wakeup | at most 3.0 us | 2.53 | not reached | 2.53 | chain | pending at ss |
-| threshold_mean | 0.4 to 0.6 e- | 0.52 | 1.06 | see below | threshold | pending |
-| threshold_sigma | at most 0.15 e- | 0.103 | 0.196 | not run | threshold | pending |
+| threshold_mean | 0.4 to 0.6 e- | 0.50 | 1.04 | 0.20 | threshold | pending |
+| threshold_sigma | at most 0.15 e- | 0.108 | 0.209 | 0.217 | threshold | pending |
 | noise | at most 0.2 e- | 0.186 | 0.156 | 0.176 | noise | met (estimate) |
 | pd_current | at most 2 uA | | | 1.13 | pd | met |
-| active_power | at most 0.55 mW | 0.31 | | | power | met |
+| active_power | at most 0.55 mW | 0.312 | | | power | met |
 | ctia_pm_amplify | at least 60 deg | 109.5 | 120.1 | 109.2 | loop | met |
 | ctia_pm_reset | at least 60 deg | 86.0 | 90.8 | 85.6 | loop | met |
 | bias_startup | at most 1.0 us | 0.58 | 0.68 | 0.51 | startup | met |
 | model_agreement, logic and flow rows | | | | | | not built |
 
-The threshold at ff without mismatch was 0.18 e- with the pins at 7.0 mV, before they were
-set to 6.5 mV for 0.5 e- at tt (`doc/attempts/threshold_mean.rst`). Both the ss and ff
-figures move with the offset of VS - VR at no charge. At ss the CTIA is still rising out of
+The pins were set to 6.5 mV from a tt run without mismatch
+(`doc/attempts/threshold_mean.rst`). The ss and ff figures move with the offset of VS - VR at no charge. At ss the CTIA is still rising out of
 the clipping that the JTX kick causes when SS ends, and at ff the thin-oxide jot follower
 leaks about 0.5 pA from FD. The column sink settles within 0.05% in 0.68 us at ss, against
 the 0.6 us that the plan asks of the bias.
 
 The power run at tt drew 241 uA from VDDA and 13 uA from VDDD, and the macro sank 5.6 uA
-from the column, 0.31 mW in all at 1.2 V. That run printed 0.298 mW because the column
-current was subtracted; the bench now adds it.
+from the column, 0.312 mW in all at 1.2 V.
 
 The noise figure is 0.186 e- at tt against the 0.10 e- of the plan's budget. The CTIA's
 input pair (L = 0.13 um, with its flicker noise) and the column sink's own channel noise
@@ -59,7 +58,10 @@ lead the listing of generators.
 CPU time of one run of each bench on this machine, measured with one thread per ngspice
 run: chain 11 min, threshold 2 min a sample (60 samples), noise 20 s, power 25 min,
 pd 4 min, loop 10 s, startup 7 s, and the start-up fault three runs of 7 s. Sign-off runs
-benches in parallel on every core.
+benches in parallel on every core. From these times the whole run takes about 210 CPU-min,
+above the 180 CPU-min that the plan allows, and the CI run on this 8-core machine took
+46 minutes against the 30 that it aims at; the threshold samples (about 145 CPU-min) are
+the first place to save.
 
 ## Commands
 
