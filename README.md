@@ -157,5 +157,9 @@ through 1 kOhm. Every simulation runs on one thread with gmin = 1e-15 S (see
 | loop | CTIA loop gain in the amplify and reset switch states, Tian's double injection | pm_amplify_deg, pm_reset_deg, leak_sum_pa |
 | startup | bias after PD release and after a 10 us supply ramp, settling to 0.05% | start_us |
 
+k_cds is the mean ratio of QP - QN to VS - VR over the four reads, offsets included, so it
+is only the CDS transfer where VS - VR carries no offset. At ss it reads above 1 for that
+reason and is not a measure of k there.
+
 The noise figure is an estimate from .noise with each clocked configuration held static,
 because ngspice has no periodic noise analysis. The latch's own noise is not in it yet.
