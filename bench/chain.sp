@@ -33,11 +33,13 @@ Vthp thpi 0 {0.40 + thr/2}
 Rthp thpi thp 1k
 Vthn thni 0 {0.40 - thr/2}
 Rthn thni thn 1k
-.param thr=6.5m
+.param thr=6.0m
 
 * JOT
 * GEN counts generated electrons (1 V each). Jot k of pattern 0, 1, 2 gets its electrons
 * from cycle 14 of the slot before to cycle 4 of its own, well clear of both JTX pulses.
+* After the second release, jot 5 holds 40 e- that arrive from the end of jot 4's JTX,
+* through jot 4's signal sample, so none of it may reach the 1 e- of jot 4. Jot 6 is empty.
 Xjot vdda 0 jrst jtx col gen jot
 Vgen gen 0 PWL(
 + 0 0 0.2u 0 1.2u 20
@@ -60,16 +62,20 @@ Vgen gen 0 PWL(
 + {slot2+1*1u-300n} 54 {slot2+1*1u+200n} 56
 + {slot2+2*1u-300n} 56 {slot2+2*1u+200n} 56
 + {slot2+3*1u-300n} 56 {slot2+3*1u+200n} 57
++ {slot2+4*1u-300n} 57 {slot2+4*1u+200n} 58
++ {slot2+4*1u+450n} 58 {slot2+5*1u+200n} 98
 + )
 
 * MACRO
 Xdut vdda vddd 0 col vcm thp thn clk pd jrst jtx dout valid drusk
+Cjrst jrst 0 1p                               ; one cluster's reset and transfer-gate lines
+Cjtx jtx 0 1p
 Cdout dout 0 20f
 Cvalid valid 0 20f
 
 .control
 save v(dout) v(valid) v(col) v(pd) v(jtx) v(jrst) v(xdut.vo) v(xdut.ap) v(xdut.an)
-tran 0.5n 24.2u
+tran 0.5n 27.2u
 let trel1 = 1.5u
 let trel2 = 17.5u
 
@@ -102,16 +108,20 @@ while k < 12
   let k = k + 1
 end
 
-* SECOND RELEASE: FIRST JOT HOLDS 1 E-, PATTERN 1, 2, 0, 1
+* SECOND RELEASE: PATTERN 1, 2, 0, 1, THEN 1, 40, 0
 meas tran tvalid2 when v(valid)=0.6 rise=2
 let correct2 = 0
+let bright_correct = 0
 let k = 0
-while k < 4
+while k < 7
   let tread = tvalid2 + 0.5u + k * 1u
   meas tran dbit find v(dout) at=$&tread
   meas tran vbit find v(valid) at=$&tread
   let want = 1
   if k eq 2
+    let want = 0
+  end
+  if k eq 6
     let want = 0
   end
   let got = 0
@@ -120,7 +130,11 @@ while k < 4
   end
   if vbit > 0.6
     if got eq want
-      let correct2 = correct2 + 1
+      if k < 4
+        let correct2 = correct2 + 1
+      else
+        let bright_correct = bright_correct + 1
+      end
     end
   end
   echo second jot $&k expected $&want read $&got
@@ -130,6 +144,7 @@ end
 let correct_bits = correct
 print correct_bits
 print correct2
+print bright_correct
 let wake1_us = (tvalid1 - trel1) * 1e6
 let wake2_us = (tvalid2 - trel2) * 1e6
 print wake1_us wake2_us

@@ -5,12 +5,17 @@
 * follower on 1 pF, sunk by the bias block.
 Vfd fd 0 {vdd}
 
+* The other blocks' schematics, for a configuration that lists the CTIA alone. Where a
+* block is listed, sign-off replaces these copies with its own netlist.
+.include spice/drusk_bias.spice
+.include spice/drusk_cds.spice
+
 * The CDS plates and DDA gates behind open switches have no DC path, and the operating
 * point does not converge without one. Each state holds them at VCM through 1 GOhm, which
 * does not reach VO.
 
 * AMPLIFY STATE
-* Cycles 11 to 16: RST open, SS of pair A closed, pair B read. The inductor closes the loop
+* Cycles 9 to 16: RST open, SS of pair A closed, pair B read. The inductor closes the loop
 * at DC only, so the operating point is the one that the reset phase leaves. The CTIA has
 * its own supply here for the current figure.
 Vdda supa 0 {vdd}
@@ -24,6 +29,7 @@ Rpda pdai pda 1k
 Xba vddaa 0 pda cola nba pba vddaa drusk_bias
 Xa vddca 0 pda nba pba vcma cola rsta voa drusk_ctia
 Xcdsa vddaa 0 pda vcma voa qpa qna sraa ssaa rdaa srba ssba rdba qrsta drusk_cds
+XCvoa voa 0 cparasitic c=50f                            ; route to the CDS bank
 XCqpa qpa 0 cparasitic c=0.75p                           ; DDA gates
 XCqna qna 0 cparasitic c=0.75p
 XMsfa vddaa fd cola 0 sg13_lv_nmos w=0.3u l=0.13u    ; jot source follower
@@ -55,9 +61,10 @@ Rhxbbsa xcdsa.xb.bs vcma 1g
 Rhqpa qpa vcma 1g
 Rhqna qna vcma 1g
 Ldca voa xa.sum 1e12
+Lvpa xa.vp vcma 1e12                                     ; VP holds VCM, at DC only
 
 * RESET STATE
-* Cycles 2 to 4: RST and SR of pair A closed, so CR loads VO, pair B read.
+* Cycles 2 to 3: RST and SR of pair A closed, so CR loads VO, pair B read.
 Vddr supr 0 {vdd}
 Rddr supr vddar 1
 Vcmr vcmri 0 0.40
@@ -67,6 +74,7 @@ Rpdr pdri pdr 1k
 Xbr vddar 0 pdr colr nbr pbr vddar drusk_bias
 Xr vddar 0 pdr nbr pbr vcmr colr rstr vor drusk_ctia
 Xcdsr vddar 0 pdr vcmr vor qpr qnr srar ssar rdar srbr ssbr rdbr qrstr drusk_cds
+XCvor vor 0 cparasitic c=50f                            ; route to the CDS bank
 XCqpr qpr 0 cparasitic c=0.75p                           ; DDA gates
 XCqnr qnr 0 cparasitic c=0.75p
 XMsfr vddar fd colr 0 sg13_lv_nmos w=0.3u l=0.13u    ; jot source follower
@@ -121,6 +129,7 @@ XMsfl vddal fd coll 0 sg13_lv_nmos w=0.3u l=0.13u
 XCcoll coll 0 cparasitic c=1p
 XCvol vol 0 cparasitic c=3p
 Vsuml xl.sum 0 0.49
+Lvpl xl.vp vcml 1e12
 Vgl xl.g 0 0.49
 Vddh suph 0 {vdd}
 Rddh suph vddah 1
@@ -132,6 +141,7 @@ XMsfh vddah fd colh 0 sg13_lv_nmos w=0.3u l=0.13u
 XCcolh colh 0 cparasitic c=1p
 XCvoh voh 0 cparasitic c=3p
 Vsumh xh.sum 0 0.31
+Lvph xh.vp vcmh 1e12
 Vgh xh.g 0 0.31
 
 .control

@@ -25,8 +25,10 @@ Rthn thni thn 1k
 * column held near its reset level by the jot array
 Vcol col 0 0.45
 Xdut vdda vddd 0 col vcm thp thn clk pd jrst jtx dout valid drusk
-Cjrst jrst 0 50f
-Cjtx jtx 0 50f
+
+* one cluster's reset and transfer-gate lines
+Cjrst jrst 0 1p
+Cjtx jtx 0 1p
 
 .control
 save i(vdda) i(vddd) i(vcol)

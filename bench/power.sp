@@ -38,20 +38,40 @@ Xdut vdda vddd 0 colp vcm thp thn clk pd jrst jtx dout valid drusk
 Cdout dout 0 20f
 Cvalid valid 0 20f
 
+* one cluster's reset and transfer-gate lines
+Cjrst jrst 0 1p
+Cjtx jtx 0 1p
+
 .control
-save i(vdda) i(vddd) i(vcol) v(valid)
-tran 0.5n 4.75u
-* three whole slots from the second slot after the release; VALID rises at the third
+save i(vdda) i(vddd) i(vcol) v(valid) v(sa)
+
+* The maximum step follows tstep. At 5 ns the edges still get the steps that the error
+* control asks for, but the quiet part of each cycle is no longer walked in 0.5 ns steps.
+tran 5n 4.65u
+
+* WINDOW
+* Slots start on a rising clock edge (25 ns + k x 50 ns), and VALID rises just after the
+* one that starts the third slot. Slots 1 to 3 follow a slot of settling after the wake-up.
 meas tran tvalid when v(valid)=0.6 rise=1
-let t1 = tvalid - 1.05u
+let tslot2 = 25n + 50n * floor((tvalid - 25n) / 50n)
+let t1 = tslot2 - 1u
 let t2 = t1 + 3u
+let tend = time[length(time) - 1]
+
+* CURRENTS
 meas tran idda avg i(vdda) from=$&t1 to=$&t2
 meas tran iddd avg i(vddd) from=$&t1 to=$&t2
 meas tran icol avg i(vcol) from=$&t1 to=$&t2
-let power_mw = -1e3 * 1.2 * (idda + iddd) + 1e3 * 1.2 * abs(icol)
-let analog_uw = -1e6 * 1.2 * idda
-let digital_uw = -1e6 * 1.2 * iddd
-print analog_uw digital_uw
-print power_mw
+let vsupply = v(sa)[0]
+let analog_uw = -1e6 * vsupply * idda
+let digital_uw = -1e6 * vsupply * iddd
+let column_uw = 1e6 * vsupply * abs(icol)
+print analog_uw digital_uw column_uw
+if t2 > tend
+  echo the run ends before the third slot does, so no power figure is printed
+else
+  let power_mw = 1e-3 * (analog_uw + digital_uw + column_uw)
+  print power_mw
+end
 .endc
 .end

@@ -61,7 +61,7 @@ let e_release = 1001n + 2 * 50n
 let e_jtx_release = e_release
 let e_slot0 = e_release + 8 * 50n
 let e_sra = e_slot0
-let e_jtx = e_slot0 + 9 * 50n
+let e_jtx = e_slot0 + 8 * 50n
 let e_latch = e_slot0 + 18 * 50n
 let e_srb = e_slot0 + 20 * 50n
 let e_dout = e_slot0 + 20 * 50n

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was broken by hand calculation before any circuit existed, and a second reading
-added two cases (A1, A2). Each row names the case that failed, how bad it was, what the design
+added two cases (A1, A2). The first cut was then read with its waveforms (C1 to C9), and the
+repairs were reviewed by hand before they were made (D1 to D5). Each row names the case that failed, how bad it was, what the design
 does about it, and the bench or run that shows it. "Open" means the fix is in the design but
 the covering figure does not meet its target yet; the pending list carries it.
 
@@ -39,15 +40,14 @@ the covering figure does not meet its target yet; the pending list carries it.
    * - R4
      - SR and SS opened on the edges that raise JTX and LATCH; 1 ns of skew puts 0.4 e- on CR.
      - risks correct_bits and threshold_mean
-     - SR over cycles 0 to 7 and SS over 11 to 16; JRST and JTX leave through output buffers.
-       Open: at ss the CTIA is still rising out of the JTX kick when SS ends, which moves
-       the threshold to about 1 e-.
+     - SR over cycles 0 to 6, JTX on cycle 8 and SS over 9 to 16; JRST and JTX leave
+       through output buffers. The kick recovery at ss is repaired under C1.
      - chain bench at every corner; phase timing test in tests/test_phases.py.
    * - R5
      - With RST closed and no capacitor on VO the reset-mode margin falls to 42 to 53 degrees.
      - risks ctia_pm_reset
      - SR of the sampling pair closes with RST, so CR loads VO whenever RST is closed.
-     - loop bench, reset mode, in the switch states of cycles 0 to 4.
+     - loop bench, reset mode, in the switch states of cycles 2 to 3.
    * - R6
      - The JTX kick drives VO into its rail and the summing node to about 0.49 V, where an
        NMOS reset switch leaks up to 25 pA into Cf at ff 85 C.
@@ -94,3 +94,94 @@ the covering figure does not meet its target yet; the pending list carries it.
      - The chain bench releases PD a second time with a first jot of 1 e-, and the wake-up
        counts only when the first four bits after both releases are correct.
      - chain bench (wake_us, correct2).
+   * - C1
+     - After the JTX kick the CTIA recovered with about 55 ns at ss, so VO was 1.4 mV short
+       at the end of SS and the nominal threshold sat near 1 e-.
+     - blocks threshold_mean, correct_bits, wakeup at ss
+     - CTIA branches at 1.5 times the current with the input pair unchanged; JTX for one
+       cycle (8) and SS over cycles 9 to 16, so the recovery has 400 ns. The kick's share
+       of VS - VR is at most 0.15 mV at every corner (`doc/notes/ctia-kick-recovery.rst`).
+     - offset_terms bench (kick_mv) at every corner; threshold bench at ss.
+   * - C2
+     - The jot's thin-oxide reset device leaked 1.4 pA from FD at ff 85 C, 0.8 e- over the
+       CDS interval, and its gate was lifted beyond its rating.
+     - blocks threshold_mean and threshold_sigma at ff
+     - The jot's reset device is an sg13_hv_nmos of 0.3/0.45 um, its gate driven to 2.5 V.
+       The 2 um sg13_lv follower stays (D1). Its gate current and the input pair's are
+       balanced in `doc/notes/offset-balance.rst`.
+     - offset_terms bench (fd_leak_pa) at every corner; threshold bench at ff with mismatch.
+   * - C3
+     - The first read after the operating point was not a settled slot.
+     - inflates threshold_sigma
+     - A warm-up slot with 0.5 e- whose read is not judged; the bench also starts from a
+       supply ramp, so no operating point is taken with the channel powered.
+     - threshold bench, split_e of each sample.
+   * - C4
+     - The threshold was judged on a second latch fed by behavioural sources, and 7 of 60
+       samples gave no figure.
+     - blocks the threshold rows
+     - The trip is bisected on the channel's own latch behind its own preamp, one strobe a
+       1 us slot, centred on the preamp's offset; DA and DB stay floating
+       (`doc/notes/latch-search-misses.rst`).
+     - threshold bench, 20 of 20 samples at every corner; latch_memory bench.
+   * - C5
+     - The noise margin was 7% and the latch's noise was missing.
+     - risks noise
+     - The latch's input-referred noise is added through the preamp gain; the column sink
+       is degenerated (`doc/notes/noise-column-sink.rst`); the CTIA's non-inverting input
+       is held from the reset on and its sinks and mirror run at a lower gm/ID
+       (`doc/notes/ctia-held-reference.rst`). 0.149, 0.125 and 0.177 e- at tt, ss and ff
+       on the schematic, above the 0.16 e- aimed at for tt and ff.
+     - noise bench at every corner, its parts printed.
+   * - C6
+     - CI took 46 minutes and about 200 CPU-min.
+     - blocks landing
+     - Threshold sample of 14 slots in about 36 CPU-s (one transient, no second latch, the
+       search slots quiet); power bench shortened.
+     - README table of CPU time per bench; CI time.
+   * - C7
+     - JRST and JTX were driven from VDDA and loaded by one jot.
+     - risks correct_bits and threshold_mean
+     - The load is stated in the port table and put on both pins in the benches.
+     - chain, power and pd benches.
+   * - C8
+     - Two benches carried their own ngspice runner, k was a ratio with offsets, the power
+       bench used a literal 1.2 V, and a script reran block benches by hand.
+     - minor
+     - Every command bench runs ngspice through `drusk.kit.run`; k is taken from the two
+       charges of each half; block benches are [[bench]] entries without rows.
+     - code read; `signoff sim` of each block bench.
+   * - C9
+     - The jot model moved arriving electrons into FD outside JTX.
+     - risks correct_bits and the threshold rows
+     - The transferred count is held exactly while JTX is low. After the second release a
+       1 e- jot is followed by a 40 e- jot whose electrons arrive during its signal sample,
+       and then by an empty jot.
+     - chain bench, bright_correct (row bright_jots).
+   * - D1
+     - A 0.5 um jot follower would slow the column at ss.
+     - blocks the C1 repair
+     - The 2 um follower is kept; the leakage cut comes from the thick-oxide reset device.
+     - offset_terms bench at ss and ff.
+   * - D2
+     - An inverted JTX edge into SUM cannot keep the CTIA linear.
+     - blocks the C1 repair
+     - Not used. C1 is repaired by current and timing.
+     - offset_terms bench (kick_mv).
+   * - D3
+     - Six slots at 26 CPU-s a slot would cost 160 CPU-s a sample.
+     - blocks landing
+     - Without the second latch's 100 ns staircase a slot costs about 2.5 CPU-s, so the
+       14 slots of a sample take about 36 CPU-s at tt.
+     - README table of CPU time per bench.
+   * - D4
+     - Equalising DA and DB adds offset.
+     - minor
+     - DA and DB stay floating. The memory is shown at the 1 us strobe interval.
+     - latch_memory bench.
+   * - D5
+     - The drawn blocks' own rows could not see their layout.
+     - minor
+     - The CTIA's analog configuration is to take the reset-mode margin and the CDS bank's
+       the mean threshold without mismatch.
+     - signoff/drusk_ctia.toml and signoff/drusk_cds.toml, once drawn.

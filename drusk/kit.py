@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -34,8 +35,25 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def failures(log):
+    """Lines of an ngspice log that void its run: errors, failed measures, aborted analyses."""
+    return [line.strip() for line in log.split("\n")
+            if line.lstrip().lower().startswith("error")
+            or re.search(r"\bmeas\b.*\bfailed", line, re.I)
+            or re.search(r"\baborted\b", line, re.I)]
+
+
+def values(log):
+    """Figures printed as `name = number` by print or meas; a later line wins."""
+    found = {}
+    for match in re.finditer(r"^[ \t]*(\w+)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$",
+                             log, re.M):
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
 def run(deck_text, folder, name="run"):
-    """Run one deck in batch mode; raise on a simulator failure."""
+    """Run one deck in batch mode; raise on a simulator error, a failed measure or an abort."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -45,7 +63,8 @@ def run(deck_text, folder, name="run"):
                             capture_output=True, text=True, timeout=3600)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    failed = any(line.lstrip().lower().startswith("error") for line in log.split("\n"))
-    if result.returncode != 0 or failed:
-        raise RuntimeError(f"ngspice failed in {deck}: see {name}.log")
+    bad = failures(log)
+    if result.returncode != 0 or bad:
+        reason = bad[0] if bad else f"exit code {result.returncode}"
+        raise RuntimeError(f"ngspice failed in {deck}: {reason} (see {name}.log)")
     return log

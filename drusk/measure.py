@@ -46,6 +46,21 @@ def trip_level(levels, bits):
     return 0.5 * (levels[i - 1] + levels[i])
 
 
+def trip_from_decisions(levels, bits):
+    """Trip level of a comparator from decisions taken in any order, such as a bisection.
+
+    The decisions sorted by level must turn from 0 to 1 exactly once; the trip level is the
+    midpoint of the highest 0 and the lowest 1.
+    """
+    if len(levels) != len(bits) or len(levels) < 2:
+        raise MeasureError("trip: levels and bits must be equally long, two at least")
+    _finite("trip", *levels)
+    if len(set(levels)) != len(levels):
+        raise MeasureError("trip: two decisions at one level")
+    pairs = sorted(zip(levels, bits))
+    return trip_level([level for level, _ in pairs], [bit for _, bit in pairs])
+
+
 def integrate(freq, density):
     """Trapezoidal integral of a one-sided density over frequency."""
     if len(freq) != len(density) or len(freq) < 2:

@@ -6,11 +6,11 @@ EDGE = 1e-9
 
 # high from the start of the first cycle to the end of the last
 SLOT_PHASES = {
-    "jrst": (0, 1),
-    "rst": (0, 4),
-    "sr": (0, 7),
-    "jtx": (9, 10),
-    "ss": (11, 16),
+    "jrst": (0, 0),
+    "rst": (0, 3),
+    "sr": (0, 6),
+    "jtx": (8, 8),
+    "ss": (9, 16),
     "qrst": (0, 1),
     "rd": (2, 19),
     "latch": (18, 19),
@@ -36,6 +36,17 @@ def pulses(slots, first=0.0):
                 out["rd" + other].append(span)
             else:
                 out[phase].append(span)
+    return out
+
+
+def merge(spans, edge=EDGE):
+    """Join spans that overlap or touch, so a phase held across slots is one pulse."""
+    out = []
+    for start, stop in sorted(spans):
+        if out and start <= out[-1][1] + edge:
+            out[-1] = (out[-1][0], max(out[-1][1], stop))
+        else:
+            out.append((start, stop))
     return out
 
 

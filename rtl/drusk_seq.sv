@@ -104,15 +104,15 @@ module drusk_seq #(
       count     <= count_next;
       pair_b    <= pair_b_next;
 
-      jrst  <= !wake || (running_next && count_next <= 5'd1);
-      jtx   <= !wake || (running_next && count_next >= 5'd9 && count_next <= 5'd10);
-      rst   <= !running_next || count_next <= 5'd4;
+      jrst  <= !wake || (running_next && count_next == 5'd0);
+      jtx   <= !wake || (running_next && count_next == 5'd8);
+      rst   <= !running_next || count_next <= 5'd3;
       qrst  <= !running_next || count_next <= 5'd1;
-      sra   <= running_next && !pair_b_next && count_next <= 5'd7;
-      ssa   <= running_next && !pair_b_next && count_next >= 5'd11 && count_next <= 5'd16;
+      sra   <= running_next && !pair_b_next && count_next <= 5'd6;
+      ssa   <= running_next && !pair_b_next && count_next >= 5'd9 && count_next <= 5'd16;
       rdb   <= running_next && !pair_b_next && count_next >= 5'd2;
-      srb   <= running_next && pair_b_next && count_next <= 5'd7;
-      ssb   <= running_next && pair_b_next && count_next >= 5'd11 && count_next <= 5'd16;
+      srb   <= running_next && pair_b_next && count_next <= 5'd6;
+      ssb   <= running_next && pair_b_next && count_next >= 5'd9 && count_next <= 5'd16;
       rda   <= running_next && pair_b_next && count_next >= 5'd2;
       latch <= running_next && count_next >= 5'd18;
       dout  <= dout_next;

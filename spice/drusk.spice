@@ -11,11 +11,26 @@ Xlatch VDDA VSS PD LATCH AP AN CMP drusk_latch
 Xseq VDDD VSS CLK PD CMP JRSTI JTXI RST SRA SSA RDA SRB SSB RDB QRST LATCH DOUTI VALIDI drusk_seq
 
 * OUTPUT BUFFERS
-* JRST and JTX leave the macro toward the jot array, so they get strong drivers on VDDA.
-Xojr JRST JRSTI VDDA VSS sg13g2_buf_8
-Xojt JTX JTXI VDDA VSS sg13g2_buf_8
+* JRST and JTX each drive one cluster's gate lines, up to 1 pF. Their drivers sit on VDDD,
+* so that the edge charge of that load stays off the CTIA's supply.
+Xojr JRST JRSTI VDDD VSS sg13g2_buf_4       ; 2.2 ns rise into 1 pF at ss
+Xojt JTX JTXI VDDD VSS sg13g2_buf_4
 Xodo DOUT DOUTI VDDD VSS sg13g2_buf_4
 Xova VALID VALIDI VDDD VSS sg13g2_buf_4
+
+* OUTPUT ROUTES
+* The output buffers sit at the macro's edge.
+XCjrsti JRSTI VSS cparasitic c=20f
+XCjtxi JTXI VSS cparasitic c=20f
+XCdouti DOUTI VSS cparasitic c=20f
+XCvalidi VALIDI VSS cparasitic c=20f
+
+* BLOCK ROUTES
+* Estimated wires between the drawn CTIA and CDS bank and the DDA; each block's own wiring
+* comes from its extraction.
+XCvo VO VSS cparasitic c=50f                  ; CTIA output to the CDS bank
+XCqp QP VSS cparasitic c=30f                  ; CDS bank to the DDA gates
+XCqn QN VSS cparasitic c=30f
 
 * PHASE ROUTES
 * Estimated wire loads from the sequencer across the macro to the analog blocks.

@@ -14,11 +14,6 @@ XMqi1 QR QRSTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; drives two reset gate
 XMqi2 QR QRSTN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMrp QP QR VCM VSS sg13_lv_nmos w=1u l=0.13u            ; 0.8 V overdrive at VCM, settles 0.75 pF in ns
 XMrn QN QR VCM VSS sg13_lv_nmos w=1u l=0.13u
-
-* WIRE LOAD
-XCvo VO VSS cparasitic c=60f                            ; VO route across the four capacitors
-XCqp QP VSS cparasitic c=30f                            ; to the DDA gates
-XCqn QN VSS cparasitic c=30f
 .ends
 
 .subckt drusk_cds_pair VDDA VSS VCM VO QP QN SR SS RD

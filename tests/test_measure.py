@@ -101,3 +101,27 @@ def test_worst_in_both_orders():
         measure.worst({})
     with pytest.raises(measure.MeasureError):
         measure.worst({"a": float("nan")})
+
+
+def test_trip_from_bisection_order():
+    # a bisection towards +0.3 mV visits the levels out of order
+    levels = [0.0, 1e-3, 0.5e-3, 0.25e-3, 0.375e-3]
+    bits = [0, 1, 1, 0, 1]
+    assert measure.trip_from_decisions(levels, bits) == pytest.approx(0.3125e-3)
+    # the same decisions listed backwards give the same trip
+    assert measure.trip_from_decisions(levels[::-1], bits[::-1]) == pytest.approx(0.3125e-3)
+
+
+def test_trip_from_decisions_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions([0.0, 1e-3, 0.5e-3], [1, 0, 0])      # inverted latch
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions([0.0, 1e-3, 0.5e-3], [0, 0, 1])      # 1 below a 0
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions([0.0, 1e-3], [1, 1])                 # never a 0
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions([0.0, 0.0], [0, 1])                  # one level twice
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions([0.0, float("nan")], [0, 1])         # garbled level
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions([0.0, 1e-3], [0])                    # missing decision

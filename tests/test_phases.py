@@ -5,8 +5,8 @@ from drusk import phases
 
 def test_ping_pong_assignment():
     spans = phases.pulses([(0, "a"), (1, "b")])
-    assert spans["sra"] == [(0.0, pytest.approx(400e-9))]
-    assert spans["srb"] == [(pytest.approx(1e-6), pytest.approx(1.4e-6))]
+    assert spans["sra"] == [(0.0, pytest.approx(350e-9))]
+    assert spans["srb"] == [(pytest.approx(1e-6), pytest.approx(1.35e-6))]
     # the pair that is not sampling is read
     assert spans["rdb"] == [(pytest.approx(100e-9), pytest.approx(1e-6))]
     assert spans["rda"] == [(pytest.approx(1.1e-6), pytest.approx(2e-6))]
@@ -32,3 +32,10 @@ def test_pwl_text_and_overlap():
 
 def test_pwl_starting_high():
     assert phases.pwl([(0.0, 1e-6)], 1.2).startswith("PWL(0 1.2 1e-06 1.2 1.001e-06 0")
+
+
+def test_merge_joins_touching_spans():
+    merged = phases.merge([(1e-6, 2e-6), (0.0, 1e-6), (3e-6, 4e-6)])
+    assert merged == [(0.0, 2e-6), (3e-6, 4e-6)]
+    # spans further apart than an edge stay apart
+    assert phases.merge([(0.0, 1e-6), (1.5e-6, 2e-6)]) == [(0.0, 1e-6), (1.5e-6, 2e-6)]

@@ -31,8 +31,21 @@ The pins were then set to 6.5 mV, which put tt at 0.48 e- without mismatch. The 
 run with that setting gave means of 0.50, 1.04 and 0.20 e- over the mismatch samples at
 tt, ss and ff, with sigmas of 0.108, 0.209 and 0.217 e-.
 
-Next
-----
-The kick recovery at ss needs a faster CTIA out of clipping or a column that returns
-faster after JTX, and the ff figure needs a jot model whose follower leaks as a pixel's
-does, or a threshold that tracks the leak. Neither is done yet.
+Attempt 4
+---------
+The terms of VS - VR at no charge were read from waveforms at the R and S samples
+(`doc/notes/offset-balance.rst`) and each was removed at its cause:
+
+- JTX kick at ss: the CTIA's folded branches at 1.5 times the current, JTX for one cycle
+  and SS over cycles 9 to 16 (`doc/notes/ctia-kick-recovery.rst`).
+- FD leak at ff: a thick-oxide reset device in the jot model.
+- Column sink at ff: its power-down clamp, which leaked the held gate, is thick oxide.
+- Reset tail at ss: with JRST over cycles 0 and 1 the column was still settling from the
+  reset gate's feedthrough when RST opened, and the CTIA carried the rest into the R
+  sample. The offset then moved with the CTIA's mismatch (0.18 mV sigma at VO at ss).
+  JRST now lasts one cycle, which gives the column 150 ns before RST opens.
+
+The threshold is now decided by the channel's own latch (`doc/notes/latch-search-misses.rst`)
+and the pins are set to 6.0 mV from tt. Without mismatch the bench gave 0.492, 0.467 and
+0.508 e- at tt, ss and ff (schematic). With 20 samples at ss the mean was 0.440 e- and the
+sigma 0.084 e- (schematic, `signoff sim ... threshold --corner ss --samples 20`).

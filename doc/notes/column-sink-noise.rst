@@ -12,3 +12,6 @@ The sink's gate is now a sample of NB: it tracks while the CTIA is in reset (RST
 the signal sample and the CDS removes it. The estimate fell to 0.185 e- at tt (noise bench).
 The held charge leaks through the track switch and the sink's gate; over the 450 ns between
 the samples this moves the sink current by picoamperes.
+
+The sink has since been degenerated and its gate is now a held sample of a replica
+(`doc/notes/noise-column-sink.rst`).

@@ -1,14 +1,23 @@
-Latch-only search without a single trip
-=======================================
+Latch trip search
+=================
 
-In the sign-off run, 8 of the 60 threshold samples printed no threshold. In seven of them
-the latch-only search (a staircase from -5.5 to +5.5 mV in 0.25 mV steps, one strobe a
-step) saw no 0-to-1 transition or saw the latch return to 0 after a 1 (ss sample 7). The
-latch's offset sigma is below 1.2 mV at every corner, so a trip beyond 5.5 mV points to a
-decision that depends on the previous one: DA and DB float during reset and keep the last
-decision's charge. In one more sample (ss sample 16) the channel's own measures failed at
-the strobe of slot 2.
+In the first cut, 8 of the 60 threshold samples printed no threshold. A second StrongARM,
+fed by behavioural sources at the preamp's common mode, was swept with a 100 ns staircase,
+and seven of its sweeps saw no single 0-to-1 transition. That instance had its own
+mismatch, no preamp behind it to take its kickback, and a strobe ten times faster than the
+channel's.
 
-The measurement code refuses such a sweep, as it must. The misses stay in the run and are
-counted on the pending list. Resetting DA and DB before each strobe, and a wider staircase,
-are the next steps.
+The threshold bench now finds the trip on the channel's own latch, behind its own preamp.
+After the judged reads, the DDA gates are held at VCM and THP - THN is bisected over eight
+slots, one strobe a slot, so the strobe interval stays 1 us. The preamp output is read
+just before each strobe, and the trip is the midpoint of the highest output that read 0
+and the lowest that read 1.
+
+The first version searched THP - THN over a fixed 4 mV. At tt, 4 of 20 samples read 1 at
+every step: the preamp's own offset (about 1.2 mV sigma referred to THP - THN) had moved
+the trip outside the range. The first step is now taken with the pins equal, and the
+bisection is centred on the output it gives, divided by the nominal threshold gain of the
+preamp. With that change every sample at tt gave a figure.
+
+Each judged read must also agree with the trip: a read whose preamp output lies more than
+1 mV from the trip must have been decided on that side, or the sample fails.

@@ -90,7 +90,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 | THP, THN | analog in | threshold pins, centred on VCM; THP - THN = 6.5 mV sets 0.5 e- at tt |
 | CLK | digital in | 20 MHz clock, 20 cycles per jot |
 | PD | digital in | power-down, active high, asynchronous; it also resets the sequencer |
-| JRST, JTX | digital out | jot reset and transfer gate timing, 1.2 V CMOS, both high in power-down |
+| JRST, JTX | digital out | jot reset and transfer gate timing, 1.2 V CMOS from VDDD, both high in power-down. Each drives up to 1 pF (one cluster's gate lines) with 10 to 90% edges of at most 2.2 ns at ss |
 | DOUT | digital out | the bit, registered once per jot, two slots after its jot was sampled |
 | VALID | digital out | high while DOUT holds a bit of a complete readout |
 
@@ -122,11 +122,11 @@ holds jot k-1 for the quantizer, and the pairs swap at each slot boundary.
 
 | Phase | Cycles | Purpose |
 |---|---|---|
-| JRST | 0 to 1 | reset the floating diffusion |
-| RST | 0 to 4 | reset Cf; the column sink's gate tracks NB |
-| SR of P | 0 to 7 | CR samples the CTIA reset level |
-| JTX | 9 to 10 | transfer the jot's charge |
-| SS of P | 11 to 16 | CS samples the amplified signal |
+| JRST | 0 | reset the floating diffusion |
+| RST | 0 to 3 | reset Cf; the column sink's gate tracks NB |
+| SR of P | 0 to 6 | CR samples the CTIA reset level |
+| JTX | 8 | transfer the jot's charge |
+| SS of P | 9 to 16 | CS samples the amplified signal |
 | QRST | 0 to 1 | reset the DDA gates to VCM |
 | RD of P' | 2 to 19 | connect P' to the DDA |
 | LATCH | 18 to 19 | strobe the StrongARM |
@@ -136,6 +136,12 @@ or three cycles, JRST and JTX are released, the sequencer waits W = 8 cycles and
 slots, so the first VALID bit arrives 2.50 us after the release (co-simulation and kit-cell
 views agree within 0.3 ns). Jot 0's exposure runs from the release to its JTX, about
 0.9 us.
+
+JTX lasts one cycle, so the CTIA has 400 ns from the end of JTX to the end of SS to recover
+from the clipping that the transfer gate's feedthrough causes on the column. Each sampling
+switch still opens one whole cycle before the next edge that disturbs it (SR before JTX, SS
+before LATCH), and CR loads VO whenever RST is closed. The CDS interval, from the end of SR
+to the end of SS, is 500 ns.
 
 ## Testbenches
 
