@@ -12,7 +12,8 @@ Vfd fd 0 {vdd}
 
 * The CDS plates and DDA gates behind open switches have no DC path, and the operating
 * point does not converge without one. Each state holds them at VCM through 1 GOhm, which
-* does not reach VO.
+* does not reach VO. Each plate is named twice, hierarchically for the schematic (Rh) and
+* flattened for the extraction (Rf); the name that the netlist lacks ends on a stub.
 
 * AMPLIFY STATE
 * Cycles 9 to 16: RST open, SS of pair A closed, pair B read. The inductor closes the loop
@@ -51,13 +52,21 @@ Rrdba rdbai rdba 1k
 Vqrsta qrstai 0 0
 Rqrsta qrstai qrsta 1k
 Rhxaara xcdsa.xa.ar vcma 1g
+Rfxaara xcdsa.xa_ar vcma 1g
 Rhxabra xcdsa.xa.br vcma 1g
+Rfxabra xcdsa.xa_br vcma 1g
 Rhxaasa xcdsa.xa.as vcma 1g
+Rfxaasa xcdsa.xa_as vcma 1g
 Rhxabsa xcdsa.xa.bs vcma 1g
+Rfxabsa xcdsa.xa_bs vcma 1g
 Rhxbara xcdsa.xb.ar vcma 1g
+Rfxbara xcdsa.xb_ar vcma 1g
 Rhxbbra xcdsa.xb.br vcma 1g
+Rfxbbra xcdsa.xb_br vcma 1g
 Rhxbasa xcdsa.xb.as vcma 1g
+Rfxbasa xcdsa.xb_as vcma 1g
 Rhxbbsa xcdsa.xb.bs vcma 1g
+Rfxbbsa xcdsa.xb_bs vcma 1g
 Rhqpa qpa vcma 1g
 Rhqna qna vcma 1g
 Ldca voa xa.sum 1e12
@@ -96,13 +105,21 @@ Rrdbr rdbri rdbr 1k
 Vqrstr qrstri 0 0
 Rqrstr qrstri qrstr 1k
 Rhxaarr xcdsr.xa.ar vcmr 1g
+Rfxaarr xcdsr.xa_ar vcmr 1g
 Rhxabrr xcdsr.xa.br vcmr 1g
+Rfxabrr xcdsr.xa_br vcmr 1g
 Rhxaasr xcdsr.xa.as vcmr 1g
+Rfxaasr xcdsr.xa_as vcmr 1g
 Rhxabsr xcdsr.xa.bs vcmr 1g
+Rfxabsr xcdsr.xa_bs vcmr 1g
 Rhxbarr xcdsr.xb.ar vcmr 1g
+Rfxbarr xcdsr.xb_ar vcmr 1g
 Rhxbbrr xcdsr.xb.br vcmr 1g
+Rfxbbrr xcdsr.xb_br vcmr 1g
 Rhxbasr xcdsr.xb.as vcmr 1g
+Rfxbasr xcdsr.xb_as vcmr 1g
 Rhxbbsr xcdsr.xb.bs vcmr 1g
+Rfxbbsr xcdsr.xb_bs vcmr 1g
 Rhqpr qpr vcmr 1g
 Rhqnr qnr vcmr 1g
 

@@ -7,10 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from drusk import kit, measure, phases  # noqa: E402
+from drusk import kit, measure, netlist, phases  # noqa: E402
 
 VCM = 0.40
-THRESHOLD_PINS = 6.5e-3
+THRESHOLD_PINS = 5.9e-3
 VCM_NOISE = 5e-9              # port limit of the VCM pin, V/rtHz
 VCM_IMPEDANCE = 100.0         # port limit of the VCM pin, ohm
 CDS_INTERVAL = (phases.SLOT_PHASES["ss"][1] - phases.SLOT_PHASES["sr"][1]) * phases.CYCLE
@@ -53,7 +53,14 @@ def read_spectrum(path):
 
 
 def head():
-    return [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
+    return [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}",
+            *netlist.missing_includes(env('SIGNOFF_NETLIST'))]
+
+
+def plate(pair, name):
+    """A CDS plate node: hierarchical in the schematic, flattened in the extraction."""
+    separator = "_" if netlist.is_flat(env("SIGNOFF_NETLIST"), "drusk_cds") else "."
+    return f"xcds.x{pair}{separator}{name}"
 
 
 def column_deck():
@@ -102,17 +109,17 @@ def sampling_deck(r_out, col_source, temp_c):
         # close the loop and hold VP at DC only. The plates behind open switches are held at
         # VCM far below the band.
         "Ldc vo xctia.sum 1e12", "Lvp xctia.vp vcm 1e12",
-        *[f"Rh{pair}{plate} xcds.x{pair}.{plate} vcm 1e9 noisy=0"
-          for pair in "ab" for plate in ("ar", "br", "as", "bs") if (pair, plate) not in
+        *[f"Rh{pair}{name} {plate(pair, name)} vcm 1e9 noisy=0"
+          for pair in "ab" for name in ("ar", "br", "as", "bs") if (pair, name) not in
           (("a", "as"), ("a", "bs"))],
         ".control",
         "op",
         "let vo_dc = v(vo)",
         "print vo_dc",
         "ac lin 1 100k 100k",
-        "let gain_cs = abs(v(xcds.xa.as, xcds.xa.bs))",
+        f"let gain_cs = abs(v({plate('a', 'as')}, {plate('a', 'bs')}))",
         "print gain_cs",
-        f"noise v(xcds.xa.as, xcds.xa.bs) Vcol dec 40 {F_START:g} {F_STOP:g}",
+        f"noise v({plate('a', 'as')}, {plate('a', 'bs')}) Vcol dec 40 {F_START:g} {F_STOP:g}",
         "setplot noise1",
         "wrdata sampling_noise.txt onoise_spectrum",
         ".endc", ".end", ""])

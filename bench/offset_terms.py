@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from drusk import kit, netlist, phases  # noqa: E402
 
 VCM = 0.40
-THRESHOLD_PINS = 6.0e-3
+THRESHOLD_PINS = 5.9e-3
 FIRST = 1.5e-6                   # supply ramp and bias start, as in the threshold bench
 RAMP = 0.5e-6
 SLOTS = [(0, "a"), (1, "b"), (2, "a")]

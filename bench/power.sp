@@ -16,16 +16,24 @@ Rddd sd vddd 2
 Cddd vddd 0 100p
 Vpix vpix 0 {vdd}
 
-* CLOCK, POWER-DOWN AND REFERENCES
-Vclk ck 0 PULSE(0 {vdd} 25n 1n 1n 24n 50n)
-Rclk ck clk 50
-Vpd pdi 0 PWL(0 {vdd} 0.05u {vdd} 0.051u 0)
+* CLOCK
+* A kit inverter on its own supply drives CLK over 100 fF of route, as the chip's clock
+* tree would. With a 50 ohm source on the pin, most runs stopped with "timestep too small"
+* on a falling clock edge, where the clock-gate AND2 starts to switch.
+Vclk cki 0 PULSE({vdd} 0 25n 1n 1n 24n 50n)
+Vclks sclk 0 {vdd}
+Xclk clk cki sclk 0 sg13g2_inv_1
+Cclk clk 0 100f
+
+* POWER-DOWN AND REFERENCES
+* PD falls before the first rising clock edge, so the wake-up starts at once.
+Vpd pdi 0 PWL(0 {vdd} 10n {vdd} 11n 0)
 Rpd pdi pd 200
 Vvcm vcmi 0 0.40
 Rvcm vcmi vcm 100
-Vthp thpi 0 0.40325
+Vthp thpi 0 0.40295
 Rthp thpi thp 1k
-Vthn thni 0 0.39675
+Vthn thni 0 0.39705
 Rthn thni thn 1k
 
 * JOT
@@ -45,16 +53,20 @@ Cjtx jtx 0 1p
 .control
 save i(vdda) i(vddd) i(vcol) v(valid) v(sa)
 
-* The maximum step follows tstep. At 5 ns the edges still get the steps that the error
-* control asks for, but the quiet part of each cycle is no longer walked in 0.5 ns steps.
-tran 5n 4.65u
+* STEPS
+* The maximum step follows tstep, and 5 ns lets the quiet part of each cycle pass in a few
+* steps. A truncation tolerance of 25 (7 by default) takes about a third of the steps off
+* each clock edge, while the Newton tolerance stays at reltol.
+option trtol=25
+tran 5n 3.7u
 
 * WINDOW
 * Slots start on a rising clock edge (25 ns + k x 50 ns), and VALID rises just after the
-* one that starts the third slot. Slots 1 to 3 follow a slot of settling after the wake-up.
+* one that starts slot 2. The window is three slot lengths from cycle 2 of slot 0, 0.6 us
+* after the release, when the bias has settled.
 meas tran tvalid when v(valid)=0.6 rise=1
-let tslot2 = 25n + 50n * floor((tvalid - 25n) / 50n)
-let t1 = tslot2 - 1u
+let tslot0 = 25n + 50n * floor((tvalid - 25n) / 50n) - 2u
+let t1 = tslot0 + 100n
 let t2 = t1 + 3u
 let tend = time[length(time) - 1]
 
@@ -68,7 +80,7 @@ let digital_uw = -1e6 * vsupply * iddd
 let column_uw = 1e6 * vsupply * abs(icol)
 print analog_uw digital_uw column_uw
 if t2 > tend
-  echo the run ends before the third slot does, so no power figure is printed
+  echo the run ends before the window does, so no power figure is printed
 else
   let power_mw = 1e-3 * (analog_uw + digital_uw + column_uw)
   print power_mw

@@ -10,25 +10,30 @@ sys.path.insert(0, str(ROOT))
 from drusk import kit, measure, netlist, phases  # noqa: E402
 
 VCM = 0.40
-THRESHOLD_PINS = 6.0e-3          # THP - THN, set once at tt
+THRESHOLD_PINS = 5.9e-3          # THP - THN, set once at tt
 CHARGES = (0.25, 0.75)           # electrons, either side of 0.5 e-
 WARM_UP_CHARGE = 0.5
 
-# (sampling slot, pair, charge). Slot 0 is a warm-up whose read in slot 1 is not judged.
-SCHEDULE = [(0, "a", WARM_UP_CHARGE),
-            (1, "b", CHARGES[0]), (2, "a", CHARGES[0]),
-            (3, "b", CHARGES[1]), (4, "a", CHARGES[1]),
-            (5, "b", 0.0)]
+# (sampling slot, pair, charge). Slots 0 and 1 warm up each pair once; their reads are
+# not judged, because a pair's first sample after the supply ramp starts from other plate
+# levels than every later one.
+SCHEDULE = [(0, "a", WARM_UP_CHARGE), (1, "b", WARM_UP_CHARGE),
+            (2, "a", CHARGES[0]), (3, "b", CHARGES[0]),
+            (4, "a", CHARGES[1]), (5, "b", CHARGES[1]),
+            (6, "a", 0.0)]
 # (read slot, half, charge): a jot sampled in slot s is read in slot s + 1
-READS = [(s + 1, pair, q) for s, pair, q in SCHEDULE[1:5]]
+READS = [(s + 1, pair, q) for s, pair, q in SCHEDULE[2:6]]
 
 # Trip search on the same latch after the reads: the DDA gates are held at VCM and the
 # threshold pins are bisected, one strobe a slot, so the strobe interval stays 1 us. The
 # first step, with the pins equal, centres the bisection on the preamp's own offset.
-SEARCH_FIRST_SLOT = 6
+SEARCH_FIRST_SLOT = 7
 SEARCH_STEPS = 8
 SEARCH_RANGE = 2e-3              # THP - THN within 2 mV of the centre
 THRESHOLD_GAIN = 7.5             # preamp output per THP - THN at tt, for the centre only
+# The latch's trip moves by up to 0.4 mV with its last decision (latch_memory bench), so
+# decisions that close to the trip may contradict each other.
+TRIP_TOLERANCE = 0.5e-3
 AGREEMENT_MARGIN = 1e-3          # a read this far from the trip must be decided by its side
 
 # The supply ramps up from zero before slot 0, because the operating point of the whole
@@ -178,7 +183,7 @@ def main():
     levels = [v[f"sy_{step}"] for step in range(SEARCH_STEPS)]
     bits = [1 if v[f"sc_{step}"] > vdd / 2 else 0 for step in range(SEARCH_STEPS)]
     try:
-        trip = measure.trip_from_decisions(levels, bits)
+        trip = measure.trip_from_decisions(levels, bits, TRIP_TOLERANCE)
     except measure.MeasureError as error:
         sys.exit(f"threshold: {error}")
 

@@ -46,19 +46,37 @@ def trip_level(levels, bits):
     return 0.5 * (levels[i - 1] + levels[i])
 
 
-def trip_from_decisions(levels, bits):
+def trip_from_decisions(levels, bits, tolerance=0.0):
     """Trip level of a comparator from decisions taken in any order, such as a bisection.
 
-    The decisions sorted by level must turn from 0 to 1 exactly once; the trip level is the
-    midpoint of the highest 0 and the lowest 1.
+    The trip is placed between two neighbouring levels so that the fewest decisions fall on
+    the wrong side of it; among equal placements the middle one is taken. A comparator that
+    remembers its last decision may contradict itself close to its trip, so a decision on
+    the wrong side is accepted only within `tolerance` of the trip.
     """
     if len(levels) != len(bits) or len(levels) < 2:
         raise MeasureError("trip: levels and bits must be equally long, two at least")
-    _finite("trip", *levels)
-    if len(set(levels)) != len(levels):
-        raise MeasureError("trip: two decisions at one level")
+    _finite("trip", *levels, tolerance)
+    if any(b not in (0, 1) for b in bits):
+        raise MeasureError(f"trip: bits must be 0 or 1: {bits}")
     pairs = sorted(zip(levels, bits))
-    return trip_level([level for level, _ in pairs], [bit for _, bit in pairs])
+    ordered = [level for level, _ in pairs]
+    decided = [bit for _, bit in pairs]
+    if any(b <= a for a, b in zip(ordered, ordered[1:])):
+        raise MeasureError("trip: two decisions at one level")
+
+    # split i puts the first i levels below the trip, with one level at least on each side
+    if 0 not in decided or 1 not in decided:
+        raise MeasureError(f"trip: no 0-to-1 transition in {decided}")
+    errors = {i: sum(decided[:i]) + (len(decided) - i - sum(decided[i:])) for i in range(1, len(decided))}
+    best = min(errors.values())
+    splits = [i for i, e in errors.items() if e == best]
+    split = splits[len(splits) // 2]
+    trip = 0.5 * (ordered[split - 1] + ordered[split])
+    wrong = [level for level, bit in pairs if (level > trip) != bool(bit)]
+    if any(abs(level - trip) > tolerance for level in wrong):
+        raise MeasureError(f"trip: decisions {decided} contradict each other beyond {tolerance:g}")
+    return trip
 
 
 def integrate(freq, density):

@@ -19,3 +19,12 @@ def missing_includes(netlist_path, blocks=BLOCKS):
     have = defined(Path(netlist_path).read_text())
     return [f".include {ROOT / 'spice' / (block + '.spice')}" for block in blocks
             if block.lower() not in have]
+
+
+def is_flat(netlist_path, block):
+    """True when the netlist defines the block without its subcircuits, as an extraction does."""
+    text = Path(netlist_path).read_text()
+    body = re.search(rf"^\s*\.subckt\s+{block}\b(.*?)^\s*\.ends", text, re.M | re.I | re.S)
+    if body is None:
+        return False
+    return re.search(r"^\s*x\S*\s.*\sdrusk_\w+\s*$", body.group(1), re.M | re.I) is None

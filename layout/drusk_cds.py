@@ -24,11 +24,12 @@ GAP_Y = 2.4        # MIM to MIM between rows of one capacitor
 GAP_MID = 4.8      # MIM to MIM between the CR and CS blocks of a column
 CHANNEL = 8.9      # MIM to MIM across a pair's channel
 CENTRE = 3.0       # MIM to MIM between the pairs
-# Channel lines (Metal4) from the outer column's edge: CR's plates beside each other, CS's beside
-# each other, and the two capacitors 3 um apart. Any coupling between CR and CS moves the common
-# mode of the floating CR when CS is sampled, and the bottom plates' parasitics turn that into
-# an offset of the read.
-LINES = {"AR": 1.95, "BR": 2.95, "BS": 5.95, "AS": 6.95}
+# Channel lines (Metal4) from the outer column's edge. The bottom-plate lines run outside, next
+# to the units, where each faces only bottom plates, and they keep the top-plate lines away from
+# the other capacitor's units: a top plate of CS coupled to CR's bottom plate, or the reverse,
+# changes what the floating CR holds when CS is sampled. The lines start clear of the top-plate
+# tabs.
+LINES = {"BR": 2.45, "AR": 3.45, "AS": 5.45, "BS": 6.45}
 ISLAND = 1.21      # top-plate via from the unit's MIM edge, clear of its own bottom plate
 # Tab heights within a unit, as fractions of the unit: (bottom plate, top plate)
 TABS = {"outer": (0.25, 0.45), "inner": (0.6, 0.8)}
@@ -308,12 +309,12 @@ def wire_switch(frame, name, placed):
     # switch's straight down.
     count = len(mos.gate_nets)
     if count == 2:
-        exits = [(0, "left", 0), (1, "right", 0)]
+        exits = [(0, "left"), (1, "right")]
     elif name in ("XMda1", "XMda2"):
-        exits = [(0, "straight", 0)]
+        exits = [(0, "straight")]
     else:
-        exits = [(0, "left" if name == "XMdp" else "right", 0)]
-    for index, side, level in exits:
+        exits = [(0, "left" if name == "XMdp" else "right")]
+    for index, side in exits:
         if frame.flip:
             index, side = count - 1 - index, {"left": "right", "right": "left"}.get(side, side)
         net = mos.gate_nets[index]
@@ -325,7 +326,8 @@ def wire_switch(frame, name, placed):
 
 def short_bar(mos, index, exit_x):
     """A gate contact on the nearer bar level with a Metal1 bar that stops just past the contact,
-    so the two gates of a finger pair are contacted alike. Returns the bar's y."""
+    so that both gates of a finger pair fit on one level and are contacted alike. Returns the
+    bar's y."""
     net, x = mos.gate_nets[index], mos.gate_x(index)
     x0, _, x1, _ = mos.gates[index]
     y = snap(mos.bottom - 0.31)
@@ -571,8 +573,10 @@ for span in (VDDA_STRAP, mirror(VDDA_STRAP)):
 for span in (VSS_STRAP, mirror(VSS_STRAP)):
     for key in ("VSS", "VSS_LOW"):
         tracks[key].land(snap((span[0] + span[1]) / 2), "Metal4")
+# QP and QN run over the same span, so that each sees the same tracks beside it.
+q_left = min(tracks["QP"].xs + tracks["QN"].xs)
 for key, track in tracks.items():
-    reach = {"VO": [0.3], "VCM": [0.3], "QP": [WIDTH - 0.3], "QN": [WIDTH - 0.3]}.get(key, [])
+    reach = {"VO": [0.3], "VCM": [0.3], "QP": [q_left, WIDTH - 0.3], "QN": [q_left, WIDTH - 0.3]}.get(key, [])
     if track.xs:
         track.draw(*reach)
 for track in plates.values():

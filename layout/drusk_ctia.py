@@ -11,10 +11,10 @@ DEVICES = draw.devices(NETLIST, "drusk_ctia")
 # Every finger has the schematic's width (w / ng) and length, and every device its ng fingers,
 # because the kit's narrow-width effects set a mirror's ratio by its finger width. The sizes
 # come from the netlist; only the arrangement is the layout's own.
-SINK_GROUPS = 7                          # ABBA groups (four fingers) in each row of the folding sinks
+SINK_GROUPS = 9                          # ABBA groups (four fingers) in each row of the folding sinks
 TAIL_ROW = 24                            # tail fingers in each PCell
-CAP_ROWS = ["IIIII", "DDFDD", "IIIII", "DDDDD"]  # Cin, Cf and inner dummies, row 0 at the bottom;
-                                         # the hold capacitor's units make the ring around them
+CAP_ROWS = ["IIIIID", "DDFDDD", "IIIIID"]  # Cin, Cf and inner dummies, row 0 at the bottom; the
+                                         # hold capacitor's units make the ring around them
 CAP_GAP = 1.8                            # MIM to MIM between units
 ROW_GAP = 2.0                            # Activ to Activ between groups in a row
 
@@ -23,8 +23,9 @@ for name, device in DEVICES.items():
     if device["model"] == "cap_cmim" and (device["w"], device["l"]) != (UNIT, UNIT):
         sys.exit(f"{name} is not a {UNIT} um unit; the array is drawn from equal units")
 HOLD = [name for name, device in DEVICES.items() if device["model"] == "cap_cmim" and device["nodes"][0] == "VP"]
-if len(HOLD) != 2 * (7 + len(CAP_ROWS)):
-    sys.exit(f"{len(HOLD)} hold units do not make the ring of a 7 by {len(CAP_ROWS) + 2} array")
+COLUMNS = len(CAP_ROWS[0]) + 2
+if len(HOLD) != 2 * (COLUMNS + len(CAP_ROWS)):
+    sys.exit(f"{len(HOLD)} hold units do not make the ring of a {COLUMNS} by {len(CAP_ROWS) + 2} array")
 
 
 # GROUPS
@@ -201,7 +202,7 @@ ch2_upper, _ = channel(d, CH2_UPPER, y + SET_GAP + (len(CH2_LOWER) + len(CH2_UPP
 y = max(track.y for track in ch2_upper.values())
 Y_TAP3 = (snap(y + 0.7), snap(y + 1.3))
 Y_R3 = snap(Y_TAP3[1] + 0.9)
-y = Y_R3 + height(R3) + 1.0
+y = Y_R3 + height(R3) + 1.3
 ch3_lower, _ = channel(d, CH3_LOWER, y + (len(CH3_LOWER) - 1) * PITCH)
 ch3_upper, _ = channel(d, CH3_UPPER, y + SET_GAP + (len(CH3_LOWER) + len(CH3_UPPER) - 1) * PITCH)
 y = max(track.y for track in ch3_upper.values())
@@ -317,17 +318,18 @@ for net in RISERS:
     riser(d, RISER_X[net], net, *[tracks[net] for tracks in reach.get(net, [ch1_lower, ch3_upper])])
 
 # CAPACITOR ARRAY
-# Cf is the centre unit, Cin the rows above and below it, and the rest of the inner units are
-# dummies with both plates on VSS. The hold capacitor's units (VP on top, VSS below) make the
-# ring around them, so every Cin and Cf unit has a unit beside it on every side.
+# Cf sits at the centroid of the ten Cin units, five in the row below it and five above, and the
+# rest of the inner units are dummies with both plates on VSS. The hold capacitor's units (VP on
+# top, VSS below) make the ring around them, so every Cin and Cf unit has a unit beside it on
+# every side.
 def top_inset(name):
     mim, metal = draw.boxes(CELLS[name], "MIM")[0], draw.boxes(CELLS[name], "TopMetal1")[0]
     return min(metal[1] - mim[1], mim[3] - metal[3])
 
 
 ISLAND_GAP = snap(max(3.02, 2.14 + 1.64 - top_inset("cmim_unit")) + 0.05)
-GRID = ["H" * 7] + ["H" + row + "H" for row in CAP_ROWS] + ["H" * 7]
-CAP_X = [snap(0.6 + column * (UNIT + CAP_GAP)) for column in range(7)]
+GRID = ["H" * COLUMNS] + ["H" + row + "H" for row in CAP_ROWS] + ["H" * COLUMNS]
+CAP_X = [snap(0.6 + column * (UNIT + CAP_GAP)) for column in range(COLUMNS)]
 CAP_Y = [snap(Y_CAPS + 0.6)]
 for row in range(1, len(GRID)):
     CAP_Y.append(snap(CAP_Y[-1] + UNIT + (ISLAND_GAP if row == 1 else CAP_GAP)))
@@ -346,7 +348,7 @@ for row, letters in enumerate(GRID):
         d.place(CELLS["cmim_unit"], x, y)
         d.mark("Metal5", (x - 0.6, y - 0.6, x + UNIT + 0.6, y + UNIT + 0.6), bottom)
         d.mark("TopMetal1", (x + inset, y + inset, x + UNIT - inset, y + UNIT - inset), top)
-        if column + 1 < 7:
+        if column + 1 < COLUMNS:
             right_top, right_bottom = NETS[letters[column + 1]]
             gap = (snap(x + UNIT), CAP_X[column + 1])
             middle = snap(y + UNIT / 2)
@@ -366,7 +368,7 @@ for row, letters in enumerate(GRID):
 # Inner dummies reach VSS through a via from their top plates to their bottom plates, in the gap
 # after the first of each run of dummies in a row.
 for row, letters in enumerate(GRID):
-    for column in range(6):
+    for column in range(COLUMNS - 1):
         if letters[column] == "D" and letters[column + 1] == "D" and (column == 0 or letters[column - 1] != "D"):
             gap = (snap(CAP_X[column] + UNIT), CAP_X[column + 1])
             d.via("Metal5", snap(sum(gap) / 2), snap(CAP_Y[row] + UNIT / 2), "VSS", below=None, above=None)

@@ -13,7 +13,7 @@ Xseq VDDD VSS CLK PD CMP JRSTI JTXI RST SRA SSA RDA SRB SSB RDB QRST LATCH DOUTI
 * OUTPUT BUFFERS
 * JRST and JTX each drive one cluster's gate lines, up to 1 pF. Their drivers sit on VDDD,
 * so that the edge charge of that load stays off the CTIA's supply.
-Xojr JRST JRSTI VDDD VSS sg13g2_buf_4       ; 2.2 ns rise into 1 pF at ss
+Xojr JRST JRSTI VDDD VSS sg13g2_buf_4       ; 2.3 ns rise into 1 pF at ss
 Xojt JTX JTXI VDDD VSS sg13g2_buf_4
 Xodo DOUT DOUTI VDDD VSS sg13g2_buf_4
 Xova VALID VALIDI VDDD VSS sg13g2_buf_4

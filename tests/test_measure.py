@@ -125,3 +125,30 @@ def test_trip_from_decisions_rejects_bad_input():
         measure.trip_from_decisions([0.0, float("nan")], [0, 1])         # garbled level
     with pytest.raises(measure.MeasureError):
         measure.trip_from_decisions([0.0, 1e-3], [0])                    # missing decision
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions([0.0, 1e-3], [0, 2])                 # garbled decision
+
+
+def test_trip_from_decisions_with_memory():
+    # a 1 just below a 0 near the trip, as a latch with memory gives it
+    levels = [0.0, 1e-3, 0.5e-3, 0.25e-3, 0.375e-3, 0.33e-3, 0.31e-3]
+    bits = [0, 1, 1, 0, 1, 0, 1]
+    trip = measure.trip_from_decisions(levels, bits, tolerance=0.1e-3)
+    assert 0.25e-3 < trip < 0.375e-3
+    assert measure.trip_from_decisions(levels[::-1], bits[::-1], tolerance=0.1e-3) == pytest.approx(trip)
+    # the same contradiction is refused without a tolerance
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions(levels, bits)
+    # and a contradiction far from the trip is refused with one
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions([-2e-3, 0.0, 1e-3, 2e-3], [1, 0, 1, 1], tolerance=0.2e-3)
+
+
+def test_trip_from_decisions_contradiction_at_the_top():
+    # the two highest levels sit at the trip and decide 1 then 0
+    levels = [-2e-3, -1e-3, -0.5e-3, -0.25e-3, -0.3e-6, 0.3e-6]
+    bits = [0, 0, 0, 0, 1, 0]
+    trip = measure.trip_from_decisions(levels, bits, tolerance=0.5e-3)
+    assert -0.25e-3 < trip < 0.3e-6
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions(levels, bits)

@@ -1,5 +1,5 @@
 Coupling into the CDS plates in the first drawn bank
-===================================================
+====================================================
 
 The first draw of ``drusk_cds`` passed DRC and matched the schematic, but its Magic
 extraction (``signoff extract``) showed three uneven couplings into the nodes that the DDA
@@ -30,3 +30,7 @@ A fourth failure was found by the DRC deck: the kit's cmim PCell puts the TopMet
 top-plate tabs of the first row. The dummies are now 6 um wide, where the PCell sets
 TopMetal1 0.48 um in as it does for the live units, and the row gap is computed from that
 inset.
+
+That floor plan, with the pairs interleaved as a checkerboard, has since been replaced by one
+in which each pair takes half of the array (``doc/notes/layout-cds-split.rst``). Gates are
+still contacted below their channel, and QP and QN still run between quiet tracks.

@@ -4,50 +4,56 @@ Layout of the CDS bank
 ``layout/drusk_cds.py`` draws ``drusk_cds`` from the kit's PCells and wires it explicitly
 with gdstk. KLayout draws each PCell variant once into ``build/layout/drusk_cds_devices.gds``,
 and the script places them and writes ``build/layout/drusk_cds.gds``. Every size is read
-from ``spice/drusk_cds.spice``, so a changed switch or buffer only needs ``make layout``.
-The cell is 111.6 um wide and 161.1 um tall.
+from ``spice/drusk_cds.spice``, and every device is drawn as the schematic's single finger,
+so a changed switch or buffer only needs ``make layout``. The cell is 127.0 um wide and
+151.5 um tall.
 
 .. image:: ../layout_cds.png
 
 Capacitor array
 ---------------
 
-The 16 units of 750 fF (22.36 um square) form a 4 by 4 array, with CR and CS of pair A
-(a, b) and of pair B (c, d) placed as below, row 0 at the bottom.
+The 16 units of 750 fF (22.36 um square) stand in four columns of four. Pair A takes the left
+two columns and pair B the right two, drawn as the mirror image of A, so the two pairs see the
+same parasitics and meet only across a 3 um gap in the middle. In each half CR (r) and CS (s)
+form a cross quad of two-unit blocks, with the top row first:
 
-=====  =====  =====  =====
-d      a      c      b
-b      c      a      d
-c      b      d      a
-a      d      b      c
-=====  =====  =====  =====
+=======  =======  =======  =======
+A outer  A inner  B inner  B outer
+=======  =======  =======  =======
+r        s        s        r
+r        s        s        r
+s        r        r        s
+s        r        r        s
+=======  =======  =======  =======
 
-Every row and column holds one unit of each capacitor, so each centroid is the array's
-centre. The pairs alternate as on a checkerboard, and the columns mirror onto each other
-with A and B exchanged. A ring of dummy units surrounds the array. They are 6 um wide
-across the ring and as long as the live units along it, which gives each live unit the
-same neighbours on every side at a third of the area of full-size dummies. Both plates of
-every dummy are on VSS, joined around the ring on Metal5 and TopMetal1.
+CR and CS of a pair share the centroid of their half. The two blocks of a column are 4.8 um
+apart and the other rows 2.4 um. A ring of dummy units surrounds the array. They are 6 um wide
+across the ring and as long as the live units along it, with both plates on VSS, joined around
+the ring on Metal5 and TopMetal1.
 
-The bottom plates (Metal5) drop straight to Metal3 lines that run under each column, one
-line for each of the eight plate nets. A top plate reaches its line through a TopMetal1 tab
-into the row gap below its unit, a Metal5 island and a via stack. The lines end in a band of
-Metal4 trunks below the array, with a VSS shield between each two trunks.
+A channel of 8.9 um between the two columns of a half carries four Metal4 lines: BR and BS on
+the outside, next to the units, and AR and AS between them. Each unit reaches its lines
+sideways, its bottom plate by a Metal5 strap from the plate's overhang, its top plate by a
+TopMetal1 tab, a via to a Metal5 island and a Metal5 strap. No line passes under a unit. The
+lines end on four Metal3 plate tracks above the pair's switches.
 
 Switches and buffers
 --------------------
 
-Below the trunk band one row holds the switches, drawn as a CR half and a CS half that are
-alike. The sample switches of the two pairs are interdigitated in groups of eight fingers,
-pair A on the outer four and pair B on the inner four, with every drain shared. The read
-switches XMdp and XMdn are two fingers for each pair about a shared QP or QN source. The
-plate nets rise from the row to their trunks on Metal5. Every gate is contacted below its
-channel, behind a Metal1 bar of the group's source (see
-``doc/notes/layout-cds-coupling.rst``).
+Under each channel one row holds the pair's switches. XMrb and XMsb are the two fingers of one
+PCell on VCM, centred under the lines, with XMdp and XMdn on either side. The VO-side
+transmission gates (XMra1 with XMsa1, XMra2 with XMsa2) are two-finger PCells on VO, and the
+shorting switches XMda1 and XMda2 stand beside them. Plate stripes of XMrb, XMsb and the
+shorting switches join a neighbour's stripe of the same net low in the row, so no CR stub runs
+up beside a CS stub. Every gate is contacted below its channel. XMrp and XMrn share VCM as the
+two fingers of one PCell on the cell's axis.
 
-A channel of Metal3 tracks joins the switches to a row of phase buffers and the DDA gate
-reset below it. QP and QN run the whole width side by side between a VSS track and the
-VCM track.
+A channel of Metal3 tracks joins the switches to a row of phase buffers and the DDA gate reset
+below it. The gate tracks lie next to the switch row, those of the two pairs at the same
+heights, each in its own half. Below them QP and QN run over the same span between VSS and
+VCM, with 1 um spaces, then VO, QR and VDDA. See ``doc/notes/layout-cds-split.rst`` and
+``doc/notes/layout-cds-transfer.rst`` for the reasons.
 
 Ports
 -----
@@ -68,8 +74,8 @@ SRA ...   Metal2  bottom edge, one stub each for SRA,
 Checks
 ------
 
-``make layout`` builds the GDS in about 3 CPU-s, and ``signoff extract
+``make layout`` builds the GDS in about 4 CPU-s, and ``signoff extract
 signoff/drusk_cds.toml drusk_cds`` extracts it in about 2 s. ``signoff run
-signoff/drusk_cds.toml --only drc,lvs`` finds no DRC violation. LVS matches all devices and
-ports once the three wire loads (XCvo, XCqp, XCqn) are gone from the schematic, because a
-drawn block's wiring comes from its extraction.
+signoff/drusk_cds.toml --only drc,lvs`` finds no DRC violation, and LVS matches all devices
+and ports. Each bottom plate carries 48 fF in the extraction, 14 fF of it to its own top
+plate, and QP and QN 16 fF each.

@@ -18,3 +18,8 @@ showed two couplings that change how the amplifier works.
   lists now run top down, the two sets meet on the same net (VO beside VO, DL beside DL)
   with 0.3 um more space, since pads of one net must still keep the metal spacing, and MIR
   to VO is 0.77 fF.
+
+Since the folding sinks moved to rows of their own below the NMOS bias, the channel under the
+NMOS cascodes meets on DL above and NBL below. In the present draw VO to SUM is 0.67 fF and
+MIR to VO 0.74 fF. DL and DR couple 14 fF (2.3 fF in the first draw), because the sinks' 136
+narrow fingers put a DL and a DR stripe on either side of every source stripe.

@@ -34,7 +34,7 @@ Part                                          Load
 Stated load of each pin                       1 pF
 ============================================  ========
 
-The power and power-down benches load JRST and JTX with 1 pF each.
+The chain, power and power-down benches load JRST and JTX with 1 pF each.
 
 Driver
 ------
@@ -51,8 +51,8 @@ buf_8       0.75 ns    0.54 ns    1.11 ns    0.82 ns    0.54 ns    0.44 ns
 buf_16      0.38 ns    0.28 ns    0.56 ns    0.42 ns    0.27 ns    0.23 ns
 ==========  =========  =========  =========  =========  =========  =========
 
-The buf_4 gives edges of about 2 ns at ss, short against the two-cycle JRST pulse and
-the one-cycle JTX pulse, and draws half the peak current of the buf_8 from the supply.
+The buf_4 gives edges of about 2 ns at ss, short against the 50 ns JRST and JTX pulses,
+and draws half the peak current of the buf_8 from the supply.
 Each rising edge takes 1.1 to 1.4 pC from VDDD, which the sequencer shares.
 
 Supply
@@ -61,3 +61,24 @@ Supply
 The drivers sit on VDDD. Nothing in the macro's written reasons asks for the gate lines
 to share the analog supply, and on VDDD their edge charge reaches only the sequencer and
 the other two output buffers, whose levels it does not disturb.
+
+Checks
+------
+
+The in-macro figures come from the power bench's deck with JRST, JTX, DOUT, VALID and
+VDDD written out, at tt and once with the ss models, 1.08 V and 0 C.
+
+==========================================  ============================================
+Check                                       Result
+==========================================  ============================================
+JRST and JTX edges at tt                    rise 1.51 to 1.56 ns, fall 1.09 to 1.10 ns
+JRST and JTX edges at ss                    rise 2.24 to 2.27 ns, fall 1.64 to 1.67 ns
+Lowest VDDD (tt, ss)                        1.197 V, 1.078 V, at the edge that raises
+                                            VALID and JRST
+DOUT at tt                                  jot 0 (0 e-) reads 0, jot 1 (1 e-) reads 1
+Power-down current, pd bench at ff          1.15 uA (limit 2 uA)
+==========================================  ============================================
+
+At ss the 1 e- jot read 0, as it does in the chain bench at ss, where the threshold
+sits near 1 e-.
+
