@@ -75,7 +75,7 @@ Cvalid valid 0 20f
 
 .control
 save v(dout) v(valid) v(col) v(pd) v(jtx) v(jrst) v(xdut.vo) v(xdut.ap) v(xdut.an)
-tran 0.5n 27.2u
+tran 2n 27.2u
 let trel1 = 1.5u
 let trel2 = 17.5u
 

@@ -28,7 +28,7 @@ READS = [(s + 1, pair, q) for s, pair, q in SCHEDULE[2:6]]
 # threshold pins are bisected, one strobe a slot, so the strobe interval stays 1 us. The
 # first step, with the pins equal, centres the bisection on the preamp's own offset.
 SEARCH_FIRST_SLOT = 7
-SEARCH_STEPS = 8
+SEARCH_STEPS = 6
 SEARCH_RANGE = 2e-3              # THP - THN within 2 mV of the centre
 THRESHOLD_GAIN = 7.5             # preamp output per THP - THN at tt, for the centre only
 # The latch's trip moves by up to 0.4 mV with its last decision (latch_memory bench), so
@@ -39,7 +39,7 @@ AGREEMENT_MARGIN = 1e-3          # a read this far from the trip must be decided
 # The supply ramps up from zero before slot 0, because the operating point of the whole
 # channel at ss fails to converge and its transient fallback is not repeatable.
 RAMP = 0.5e-6
-FIRST = 1.5e-6                   # start of slot 0; the bias settles within 1 us of the ramp
+FIRST = 1.0e-6                   # start of slot 0; the bias settles before the judged slots
 
 
 def env(name):
@@ -119,7 +119,7 @@ def deck(vdd):
                "save v(vo) v(qp) v(qn) v(ap) v(an) v(cmp) v(col)"]
     for step in range(SEARCH_STEPS):
         control.append(f"stop when time = {phases.slot_start(SEARCH_FIRST_SLOT + step, FIRST):.6g}")
-    control.append(f"tran 1n {stop:.6g} 0 2n")
+    control.append(f"tran 1n {stop:.6g} 0 4n")
 
     # bisection of THP - THN, one decision a slot
     for step in range(SEARCH_STEPS):

@@ -113,8 +113,8 @@ the covering figure does not meet its target yet; the pending list carries it.
    * - C3
      - The first read after the operating point was not a settled slot.
      - inflates threshold_sigma
-     - A warm-up slot with 0.5 e- whose read is not judged; the bench also starts from a
-       supply ramp, so no operating point is taken with the channel powered.
+     - A warm-up slot of 0.5 e- for each pair, whose reads are not judged; the bench also
+       starts from a supply ramp, so no operating point is taken with the channel powered.
      - threshold bench, split_e of each sample.
    * - C4
      - The threshold was judged on a second latch fed by behavioural sources, and 7 of 60
@@ -136,20 +136,24 @@ the covering figure does not meet its target yet; the pending list carries it.
    * - C6
      - CI took 46 minutes and about 200 CPU-min.
      - blocks landing
-     - Threshold sample of 14 slots in about 36 CPU-s (one transient, no second latch, the
-       search slots quiet); power bench shortened.
+     - A threshold sample is one transient of 15 slots (no second latch, the search slots
+       quiet); the power bench measures three slot lengths from 0.6 us after the release
+       at a 5 ns maximum step (`doc/notes/power-bench-time.rst`).
      - README table of CPU time per bench; CI time.
    * - C7
      - JRST and JTX were driven from VDDA and loaded by one jot.
      - risks correct_bits and threshold_mean
-     - The load is stated in the port table and put on both pins in the benches.
+     - 1 pF on each pin (a 32 by 32 cluster's thick-oxide gates and their route), stated in
+       the port table and put on both pins in every bench; the drivers are sg13g2_buf_4 on
+       VDDD (`doc/notes/outputs-cluster-load.rst`).
      - chain, power and pd benches.
    * - C8
      - Two benches carried their own ngspice runner, k was a ratio with offsets, the power
        bench used a literal 1.2 V, and a script reran block benches by hand.
      - minor
      - Every command bench runs ngspice through `drusk.kit.run`; k is taken from the two
-       charges of each half; block benches are [[bench]] entries without rows.
+       charges of each half; the power bench multiplies by the corner's supply; block
+       benches are [[bench]] entries without rows and `scripts/block_bench.py` is gone.
      - code read; `signoff sim` of each block bench.
    * - C9
      - The jot model moved arriving electrons into FD outside JTX.
@@ -171,8 +175,8 @@ the covering figure does not meet its target yet; the pending list carries it.
    * - D3
      - Six slots at 26 CPU-s a slot would cost 160 CPU-s a sample.
      - blocks landing
-     - Without the second latch's 100 ns staircase a slot costs about 2.5 CPU-s, so the
-       14 slots of a sample take about 36 CPU-s at tt.
+     - Without the second latch's 100 ns staircase a slot costs about 2.5 CPU-s on the
+       schematic, so a sample of 15 slots and the supply ramp takes about 40 CPU-s at tt.
      - README table of CPU time per bench.
    * - D4
      - Equalising DA and DB adds offset.
@@ -182,6 +186,7 @@ the covering figure does not meet its target yet; the pending list carries it.
    * - D5
      - The drawn blocks' own rows could not see their layout.
      - minor
-     - The CTIA's analog configuration is to take the reset-mode margin and the CDS bank's
-       the mean threshold without mismatch.
-     - signoff/drusk_ctia.toml and signoff/drusk_cds.toml, once drawn.
+     - The CTIA's analog configuration takes the reset-mode margin and the CDS bank's the
+       threshold without mismatch, each with the specification's limit.
+     - signoff/drusk_ctia.toml and signoff/drusk_cds.toml; the layout fault
+       layout_dummy_cf is caught by the CTIA's LVS.

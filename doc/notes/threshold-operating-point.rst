@@ -7,7 +7,7 @@ had already failed, as they did in the first cut, and the transient fallback tha
 rescued them no longer converged either. A fallback that converges is no better, because
 it leaves latches and floating nodes wherever the iteration ends.
 
-The bench now starts from zero. VDDA ramps up in 0.5 us, JRST, RST and QRST are held high
-until slot 0 at 1.5 us, and the bias settles within 1 us of the ramp (startup bench). The
-operating point with every supply at zero converges at once at every corner. The cost is
-1.5 us of simulated time, about 4 CPU-s a sample.
+The bench now starts from zero. VDDA ramps up in 0.5 us, and JRST, RST and QRST are held
+high until slot 0 at 1.0 us. The bias settles within 0.65 us (startup bench), long before
+the first judged slot. The operating point with every supply at zero converges at once at
+every corner. The cost is 1 us of simulated time, a few CPU-s a sample.

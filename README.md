@@ -72,9 +72,12 @@ the first place to save.
 | `make signoff` | runs `signoff run signoff/drusk.toml`, every row at every corner |
 | `make tables` | sweeps sg13_lv into the gm/ID tables under `build/tables/` |
 | `make seq` | compiles the sequencer for co-simulation and synthesises it to kit cells |
+| `make layout` | draws `drusk_ctia` and `drusk_cds` with the kit's PCells and gdstk into `build/layout/` |
+| `make layout-png` | remakes the layout pictures `doc/layout_ctia.png` and `doc/layout_cds.png` |
 
 The project needs the `signoff` command, ngspice 45 with OSDI, Icarus Verilog, Yosys
-with `read_slang`, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. Sign-off is
+with `read_slang`, KLayout with its Python module, Python 3 with gdstk, and the IHP SG13G2
+kit under `$PDK_ROOT`. Sign-off is
 `signoff run signoff/drusk.toml`, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which `.ci/run` prints.
@@ -114,6 +117,30 @@ sweeps from the kit (`build/tables/gmid_{tt,ss,ff}.csv`) and the delay tables of
 | `drusk_latch` | StrongARM with PMOS inputs and a NAND latch that holds CMP between strobes |
 | `drusk_seq` | SystemVerilog sequencer (`rtl/drusk_seq.sv`) with a static clock gate; an Icarus co-simulation view and a kit-cell netlist synthesised by Yosys |
 | `drusk` | the top level (`spice/drusk.spice`): the leaves, the sequencer, output buffers on JRST, JTX, DOUT and VALID, and estimated wire loads |
+
+## Layout
+
+`drusk_ctia` and `drusk_cds` are drawn by `make layout` (`layout/`), from the kit's PCells
+placed one at a time and wires drawn by the scripts, with every size read from the
+schematic and every finger at the schematic's width. Each has a configuration of kind
+analog (`signoff/drusk_ctia.toml`, `signoff/drusk_cds.toml`) that runs the kit's DRC, LVS
+against the schematic and one row on that block alone: the reset-mode phase margin for the
+CTIA and the nominal threshold for the CDS bank. `signoff/drusk.toml` names both layouts, so
+every bench of the channel simulates their C-only extraction. The other blocks are
+schematics with estimated wire loads, and the routes between blocks are estimated in
+`spice/drusk.spice`.
+
+| Block | Size | Arrangement |
+|---|---|---|
+| `drusk_ctia` | 101.0 x 134.6 um | Cf at the centre of a 6 x 3 array of 50 fF units, Cin above and below it, inner dummies, and the 22 units that hold VP as the ring; input pair, folding sinks and mirror interdigitated with shared sources |
+| `drusk_cds` | 127.0 x 151.5 um | pair A in the left half and pair B as its mirror image, CR and CS of each pair as a cross quad of two-unit blocks, a ring of dummies; sample switches interdigitated |
+
+The two pairs sit side by side as mirror images rather than interleaved. Interleaved, they
+saw unequal parasitics and their thresholds split by 0.066 e- (`doc/notes/layout-cds-split.rst`).
+Together the two drawn blocks take about 32,700 um2, well above the 110 um square that the
+plan gave the whole macro.
+
+![drusk_ctia](doc/layout_ctia.png) ![drusk_cds](doc/layout_cds.png)
 
 ## Timing
 
@@ -158,7 +185,7 @@ Every simulation runs on one thread with gmin = 1e-15 S (see
 | Bench | What it runs | Figures |
 |---|---|---|
 | chain | whole macro with the sequencer in co-simulation; PD with photocurrent, release, 12 jots of 0, 1, 2 e-, then a second power-down and a release whose first jots hold 1, 2, 0, 1 e-, then a 1 e- jot followed by 40 e- that arrive during its signal sample, and an empty jot | correct_bits, wake_us, correct2, bright_correct |
-| threshold | the five blocks with bench-driven phases, one transient a sample from a supply ramp: a warm-up slot, 0.25 and 0.75 e- on each half, the preamp output before each strobe, then eight slots that bisect THP - THN with the DDA gates on VCM to find the trip of the channel's own latch at the 1 us strobe interval | threshold_e (the half chosen by the seed's parity), both halves, split_e, k_cds, offset_vo_mv |
+| threshold | the five blocks with bench-driven phases, one transient a sample from a supply ramp: a warm-up slot, 0.25 and 0.75 e- on each half, the preamp output before each strobe, then six slots that bisect THP - THN with the DDA gates on VCM to find the trip of the channel's own latch at the 1 us strobe interval | threshold_e (the half chosen by the seed's parity), both halves, split_e, k_cds, offset_vo_mv |
 | noise | .noise of the sampling configuration (CTIA into CS, VCM at its port limit) through the CDS transfer, of the read configuration (a CDS pair on the DDA), and of the latch in its integration window, referred to electrons | noise_e and its parts |
 | power | whole macro with the sequencer as kit cells, three slots once running | power_mw |
 | pd | whole macro in power-down with the clock running, sequencer as kit cells | idd_ua |
