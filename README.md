@@ -21,47 +21,61 @@ preamplifier (DDA) and a StrongARM latch.
 
 ## Results
 
-First cut, all blocks as schematics with estimated wire loads; nothing is drawn yet. Each
-figure comes from the schematic, in the `signoff run` of this revision on a clean clone
-(the CI run).
-Threshold figures are the mean and sigma of the mismatch samples that gave a figure (16,
-17 and 19 of 20 at tt, ss and ff; see `doc/notes/latch-search-misses.rst`). The model and the layouts do not exist yet, so no
-figure comes from them.
+Every block is transistors. The CTIA and the CDS bank are drawn, and the sign-off
+configuration simulates their C-only extraction; the bias, the DDA, the latch and the
+output buffers are schematics with estimated wire loads. The extracted figures come from
+the `signoff run` of this revision on a clean clone (the CI run). Sign-off labels such a
+mixed run "on the schematic", because three blocks are not drawn. The schematic figures
+come from `signoff sim signoff/drusk.toml threshold chain --schematic` at revision e0705eb,
+which differs from this one only in the threshold bench (eight search slots and slot 0 at
+1.5 us) and the chain's 0.5 ns step. The model does not exist yet, so no figure comes from it.
 
-| Row | Limit | tt | ss | ff | Bench | Status |
-|---|---|---|---|---|---|---|
-| correct_bits_tt, correct_bits | 12 of 12 | 12 | 8 | 12 | chain | met at tt; pending at ss |
-| wakeup | at most 3.0 us | 2.53 | not reached | 2.53 | chain | pending at ss |
-| threshold_mean | 0.4 to 0.6 e- | 0.50 | 1.04 | 0.20 | threshold | pending |
-| threshold_sigma | at most 0.15 e- | 0.108 | 0.209 | 0.217 | threshold | pending |
-| noise | at most 0.2 e- | 0.186 | 0.156 | 0.176 | noise | met (estimate) |
-| pd_current | at most 2 uA | | | 1.13 | pd | met |
-| active_power | at most 0.55 mW | 0.312 | | | power | met |
-| ctia_pm_amplify | at least 60 deg | 109.5 | 120.1 | 109.2 | loop | met |
-| ctia_pm_reset | at least 60 deg | 86.0 | 90.8 | 85.6 | loop | met |
-| bias_startup | at most 1.0 us | 0.58 | 0.68 | 0.51 | startup | met |
-| model_agreement, logic and flow rows | | | | | | not built |
+| Row | Limit | tt sch. | tt ext. | ss sch. | ss ext. | ff sch. | ff ext. | Status |
+|---|---|---|---|---|---|---|---|---|
+| correct_bits_tt, correct_bits | 12 of 12 | 12 | 12 | 12 | 12 | 12 | 12 | met |
+| bright_jots (project row) | 3 of 3 | 3 | 3 | 3 | 3 | 3 | 3 | met |
+| wakeup | at most 3.0 us | 2.53 | 2.53 | 2.53 | 2.53 | 2.53 | 2.53 | met |
+| threshold_mean, 20 samples | 0.4 to 0.6 e- | 0.494 | 0.514 | 0.506 | 0.556 | 0.474 (19) | 0.498 | met |
+| threshold_sigma, 20 samples | at most 0.15 e- | 0.098 | 0.115 | 0.096 | 0.106 | 0.118 (19) | 0.134 | met |
+| noise (estimate) | at most 0.2 e- | 0.149 | 0.149 | 0.125 | 0.126 | 0.177 | 0.177 | met |
+| pd_current | at most 2 uA | | | | | | 1.14 | met |
+| active_power | at most 0.55 mW | | 0.466 | | | | | met |
+| ctia_pm_amplify | at least 60 deg | 111.3 | 110.0 | 127.3 | 125.1 | 111.6 | 110.4 | met |
+| ctia_pm_reset | at least 60 deg | 76.2 | 71.5 | 86.0 | 78.7 | 73.5 | 69.4 | met |
+| bias_startup | at most 1.0 us | 0.48 | 0.48 | 0.63 | 0.63 | 0.40 | 0.40 | met |
+| model_agreement, logic and flow rows | | | | | | | | not built |
 
-The pins were set to 6.5 mV from a tt run without mismatch
-(`doc/attempts/threshold_mean.rst`). The ss and ff figures move with the offset of VS - VR at no charge. At ss the CTIA is still rising out of
-the clipping that the JTX kick causes when SS ends, and at ff the thin-oxide jot follower
-leaks about 0.5 pA from FD. The column sink settles within 0.05% in 0.68 us at ss, against
-the 0.6 us that the plan asks of the bias.
+Figures marked (19) are from 19 of the 20 samples: on the schematic, ff sample 11 stopped
+with "timestep too small" at a latch strobe and gave no figure. Every one of the 60
+extracted samples gave a figure. The schematic noise, margins and start-up come from
+`signoff sim signoff/drusk.toml noise loop startup --corner C` at revision 58af068, whose
+blocks are those of this revision.
 
-The power run at tt drew 241 uA from VDDA and 13 uA from VDDD, and the macro sank 5.6 uA
-from the column, 0.312 mW in all at 1.2 V.
+The analog configurations of the drawn blocks pass with zero DRC errors and an LVS match:
+the CTIA's reset-mode margin is 72.3, 80.8 and 69.9 degrees and the CDS bank's nominal
+threshold 0.508, 0.526 and 0.494 e- at tt, ss and ff, each with only that block drawn
+(CI run). The planted faults startup_open
+(bias start-up) and layout_dummy_cf (a dummy drawn as a second Cf unit, refused by LVS) are
+caught.
 
-The noise figure is 0.186 e- at tt against the 0.10 e- of the plan's budget. The CTIA's
-input pair (L = 0.13 um, with its flicker noise) and the column sink's own channel noise
-lead the listing of generators.
+The pins are set to 5.9 mV from the extracted tt run without mismatch (0.502 e-). On the
+schematic the three means lie within 0.45 to 0.55 e-; with the drawn blocks ss reads 0.556
+e- and ff's sigma 0.134 e-, within the specification's limits but above the 0.55 e- and
+0.12 e- that we aim at. The terms that set the threshold at each corner are in
+`doc/notes/offset-balance.rst`. Outside the sign-off corners, ff devices with wcs passives
+read 0.393 e- on the extracted core, below 0.4 e-, and stand on the pending list
+(`doc/notes/crossed-corners.rst`).
 
-CPU time of one run of each bench on this machine, measured with one thread per ngspice
-run: chain 11 min, threshold 2 min a sample (60 samples), noise 20 s, power 25 min,
-pd 4 min, loop 10 s, startup 7 s, and the start-up fault three runs of 7 s. Sign-off runs
-benches in parallel on every core. From these times the whole run takes about 210 CPU-min,
-above the 180 CPU-min that the plan allows, and the CI run on this 8-core machine took
-46 minutes against the 30 that it aims at; the threshold samples (about 145 CPU-min) are
-the first place to save.
+The power run at tt drew 0.466 mW from VDDA, VDDD and the column together. The noise
+estimate at ff is above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the input pair's
+flicker noise leads what is left.
+
+CPU time of each bench in the CI run on this 8-core machine, read from the run folders with
+one thread an ngspice run and at most one run a core: chain 10.8 min a corner, threshold
+86 s a sample (60 samples, 86 min), power 7.3 min, pd 3.4 min, loop 29 s, noise 9 s and
+startup 5 s a corner; the analog configurations of the CTIA and the CDS bank took 42 and
+38 s of wall time for their rows, and the faults a few seconds each. The whole `.ci/run`,
+build and unit tests included, took 25.5 minutes and 137 CPU-min.
 
 ## Commands
 
@@ -97,9 +111,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 | DOUT | digital out | the bit, registered once per jot, two slots after its jot was sampled |
 | VALID | digital out | high while DOUT holds a bit of a complete readout |
 
-The VCM noise limit follows from the CTIA, which passes noise on VCM to VO with a gain of
-about 12 against 10 for the column. A shared buffer of 20 nV/rtHz would add about 0.24 e-
-on its own, so the noise bench models a source at the 5 nV/rtHz limit.
+The VCM noise limit was set when the CTIA passed noise on VCM to VO with a gain of about
+12, where a shared buffer of 20 nV/rtHz would have added about 0.24 e-. The CTIA now holds
+VCM on its non-inverting input from the end of each reset, so the CDS removes that path,
+and the pin's noise reaches the bit only through the CDS bank's VCM-side plates and the
+reset switches. The noise bench models a source at the 5 nV/rtHz limit.
 
 ## Blocks
 
@@ -178,7 +194,8 @@ follower drives a 0.5 pF column, and a thick-oxide reset device (sg13_hv_nmos), 
 the row driver lifts to 2.5 V, resets it to the pixel supply. Electrons move into FD only
 while JTX is high, and photocurrent keeps arriving during power-down. JRST and JTX each
 carry 1 pF, one cluster's gate lines. Supplies come through 2 ohm and 100 pF, clocks
-through 50 ohm with 1 ns edges, VCM through 100 ohm and the threshold pins through 1 kOhm.
+through 50 ohm with 1 ns edges (in the power bench from a kit inverter over 100 fF, see
+`doc/notes/power-bench-time.rst`), VCM through 100 ohm and the threshold pins through 1 kOhm.
 Every simulation runs on one thread with gmin = 1e-15 S (see
 `doc/notes/gmin-stepping-leak.rst`).
 
@@ -187,7 +204,7 @@ Every simulation runs on one thread with gmin = 1e-15 S (see
 | chain | whole macro with the sequencer in co-simulation; PD with photocurrent, release, 12 jots of 0, 1, 2 e-, then a second power-down and a release whose first jots hold 1, 2, 0, 1 e-, then a 1 e- jot followed by 40 e- that arrive during its signal sample, and an empty jot | correct_bits, wake_us, correct2, bright_correct |
 | threshold | the five blocks with bench-driven phases, one transient a sample from a supply ramp: a warm-up slot, 0.25 and 0.75 e- on each half, the preamp output before each strobe, then six slots that bisect THP - THN with the DDA gates on VCM to find the trip of the channel's own latch at the 1 us strobe interval | threshold_e (the half chosen by the seed's parity), both halves, split_e, k_cds, offset_vo_mv |
 | noise | .noise of the sampling configuration (CTIA into CS, VCM at its port limit) through the CDS transfer, of the read configuration (a CDS pair on the DDA), and of the latch in its integration window, referred to electrons | noise_e and its parts |
-| power | whole macro with the sequencer as kit cells, three slots once running | power_mw |
+| power | whole macro with the sequencer as kit cells, three slot lengths from 0.6 us after the release | power_mw |
 | pd | whole macro in power-down with the clock running, sequencer as kit cells | idd_ua |
 | loop | CTIA loop gain in the amplify and reset switch states, Tian's double injection | pm_amplify_deg, pm_reset_deg, leak_sum_pa |
 | startup | bias after PD release and after a 10 us supply ramp, settling to 0.05% | start_us |
