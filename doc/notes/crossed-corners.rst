@@ -21,7 +21,7 @@ ff_wcs      ff       1.32 V  85 C         wcs
 Runs
 ----
 
-The configuration (``crossed.toml`` below) is a copy of ``signoff/drusk.toml``, with its
+The configuration (``crossed.toml``, a scratch file that is not committed) is a copy of ``signoff/drusk.toml``, with its
 ``include`` of the locked limits, and the six ``[[corner]]`` entries of the table added.
 It has no ``layout`` key, so every block is simulated as its schematic with estimated wire
 loads. Every run is one bench at one corner without mismatch, on one thread, from the
