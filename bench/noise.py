@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
 """Readout-chain noise in electrons, estimated from .noise through the CDS transfer."""
 import math
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from drusk import kit, measure, netlist, phases  # noqa: E402
+from drusk import channel, kit, measure, netlist, phases  # noqa: E402
+from drusk.channel import THRESHOLD_PINS, VCM  # noqa: E402
 
-VCM = 0.40
-THRESHOLD_PINS = 5.9e-3
 VCM_NOISE = 5e-9              # port limit of the VCM pin, V/rtHz
 VCM_IMPEDANCE = 100.0         # port limit of the VCM pin, ohm
 CDS_INTERVAL = (phases.SLOT_PHASES["ss"][1] - phases.SLOT_PHASES["sr"][1]) * phases.CYCLE
@@ -25,10 +23,7 @@ class BenchError(RuntimeError):
 
 
 def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        sys.exit(f"noise: {name} is not set; run this bench through signoff")
-    return value
+    return channel.env("noise", name)
 
 
 def simulate(work, name, text, wanted):

@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
 """Threshold of one channel sample, decided by the channel's own preamp and latch."""
-import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from drusk import kit, measure, netlist, phases  # noqa: E402
+from drusk import channel, kit, measure, phases  # noqa: E402
+from drusk.channel import FIRST  # noqa: E402
 
-VCM = 0.40
-THRESHOLD_PINS = 5.9e-3          # THP - THN, set once at tt
 CHARGES = (0.25, 0.75)           # electrons, either side of 0.5 e-
 WARM_UP_CHARGE = 0.5
 
@@ -36,17 +33,6 @@ THRESHOLD_GAIN = 7.5             # preamp output per THP - THN at tt, for the ce
 TRIP_TOLERANCE = 0.5e-3
 AGREEMENT_MARGIN = 1e-3          # a read this far from the trip must be decided by its side
 
-# The supply ramps up from zero before slot 0, because the operating point of the whole
-# channel at ss fails to converge and its transient fallback is not repeatable.
-RAMP = 0.5e-6
-FIRST = 1.0e-6                   # start of slot 0; the bias settles before the judged slots
-
-
-def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        sys.exit(f"threshold: {name} is not set; run this bench through signoff")
-    return value
 
 
 def generation_pwl():
@@ -76,9 +62,6 @@ def phase_spans():
     spans = phases.pulses([(slot, pair) for slot, pair, _ in SCHEDULE], FIRST)
     search_start = phases.slot_start(SEARCH_FIRST_SLOT, FIRST)
     search_stop = phases.slot_start(SEARCH_FIRST_SLOT + SEARCH_STEPS, FIRST)
-    # jot, CTIA and DDA gates held in reset while the supply comes up
-    for name in ("jrst", "rst", "qrst"):
-        spans[name].append((0.0, FIRST))
     # CTIA in reset and DDA gates on VCM for the whole search
     spans["rst"].append((search_start, search_stop))
     spans["qrst"].append((search_start, search_stop))
@@ -89,30 +72,8 @@ def phase_spans():
 
 
 def deck(vdd):
-    lines = ["* threshold sample",
-             f".include {env('SIGNOFF_HEADER')}",
-             f".include {env('SIGNOFF_NETLIST')}",
-             *netlist.missing_includes(env('SIGNOFF_NETLIST')),
-             f".include {ROOT / 'bench/jot.spice'}",
-             f"Vdda sa 0 PWL(0 0 {RAMP:.6g} {{vdd}})", "Rdda sa vdda 2", "Cdda vdda 0 100p",
-             f"Vvcm vcmi 0 {VCM}", "Rvcm vcmi vcm 100",
-             f"Vthp thpi 0 {VCM + THRESHOLD_PINS / 2}", "Rthp thpi thp 1k",
-             f"Vthn thni 0 {VCM - THRESHOLD_PINS / 2}", "Rthn thni thn 1k",
-             "Vpd pd 0 0",
-             f"Vgen gen 0 {generation_pwl()}",
-             "Xjot vdda 0 jrst jtx col gen jot",
-             "Cjrst jrst 0 1p", "Cjtx jtx 0 1p",            # one cluster's gate lines
-             "Xbias vdda 0 pd col nb pb rst drusk_bias",
-             "Xctia vdda 0 pd nb pb vcm col rst vo drusk_ctia",
-             "Xcds vdda 0 pd vcm vo qp qn sra ssa rda srb ssb rdb qrst drusk_cds",
-             "Xdda vdda 0 pd nb pb qp qn thp thn ap an drusk_dda",
-             "Xlatch vdda 0 pd latch ap an cmp drusk_latch",
-             "Ccmp cmp 0 5f",
-             # routes between the blocks, as in the top level
-             "XCvo vo 0 cparasitic c=50f", "XCqp qp 0 cparasitic c=30f", "XCqn qn 0 cparasitic c=30f"]
-    # phases from the bench through the sequencer's output impedance into the blocks' buffers
-    for name, spans in phase_spans().items():
-        lines += [f"V{name} {name}_s 0 {phases.pwl(phases.merge(spans), vdd)}", f"R{name} {name}_s {name} 1k"]
+    lines = channel.blocks("threshold", "threshold sample", generation_pwl())
+    lines += channel.phase_sources(phase_spans(), vdd)
 
     stop = phases.slot_start(SEARCH_FIRST_SLOT + SEARCH_STEPS, FIRST)
     control = [".control",
@@ -136,8 +97,8 @@ def deck(vdd):
                         f"  let high = sd_{step - 1}", "end"]
         middle = "0" if step == 0 else "(low + high) / 2"
         control += [f"let sd_{step} = {middle}",
-                    f"alter vthp dc = {VCM} + sd_{step} / 2",
-                    f"alter vthn dc = {VCM} - sd_{step} / 2",
+                    f"alter vthp dc = {channel.VCM} + sd_{step} / 2",
+                    f"alter vthn dc = {channel.VCM} - sd_{step} / 2",
                     "resume"]
     control += ["let dap = v(ap) - v(an)", "let dqp = v(qp) - v(qn)"]
     for step in range(SEARCH_STEPS):
@@ -157,22 +118,15 @@ def deck(vdd):
     return "\n".join(lines + control) + "\n"
 
 
-def parse(log):
-    values = {}
-    for match in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", log, re.M):
-        values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def main():
-    work = Path(env("SIGNOFF_DIR"))
-    seed = int(env("SIGNOFF_SEED") or 0)        # empty in a run without mismatch
-    vdd = float(env("SIGNOFF_VDD"))
+    work = Path(channel.env("threshold", "SIGNOFF_DIR"))
+    seed = int(channel.env("threshold", "SIGNOFF_SEED") or 0)   # empty in a run without mismatch
+    vdd = float(channel.env("threshold", "SIGNOFF_VDD"))
     try:
         log = kit.run(deck(vdd), work, "threshold")
     except RuntimeError as error:
         sys.exit(f"threshold: {error}")
-    v = parse(log)
+    v = kit.values(log)
     names = [f"{p}_{slot}" for slot, _, _ in READS for p in ("y", "q", "vr", "vs", "c")]
     names += [f"{p}_{step}" for step in range(SEARCH_STEPS) for p in ("sy", "sc")]
     missing = [n for n in names + ["col_reset"] if n not in v]

@@ -253,6 +253,16 @@ class Drawing:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.library.write_gds(str(path))
 
+    def finish(self, path, width, height):
+        """Refuse a drawing whose nets clash, else write it and print its size."""
+        clashes = self.check()
+        for clash in clashes[:40]:
+            print(clash)
+        if clashes:
+            raise SystemExit(f"{len(clashes)} clashes between nets")
+        self.write(path)
+        print(f"{Path(path).stem}: {width:.2f} x {height:.2f} um")
+
 
 # MOS WIRING
 def gate_bar(drawing, mos, indices, side, net, exit_x=None, level=0):

@@ -588,10 +588,4 @@ d.label("QN", "Metal3", WIDTH - 0.3, TRACK_Y["QN"])
 d.label("VSS", "Metal4", snap(sum(VSS_STRAP) / 2), 2.0)
 d.label("VDDA", "Metal4", snap(sum(VDDA_STRAP) / 2), 2.0)
 
-clashes = d.check()
-for clash in clashes[:40]:
-    print(clash)
-if clashes:
-    sys.exit(f"{len(clashes)} clashes between nets")
-d.write(BUILD / "drusk_cds.gds")
-print(f"drusk_cds: {WIDTH:.2f} x {HEIGHT:.2f} um")
+d.finish(BUILD / "drusk_cds.gds", WIDTH, HEIGHT)

@@ -435,10 +435,4 @@ for net, track, x in (("PD", ch1_lower["PD"], 0.3), ("NB", ch1_lower["NB"], 0.3)
 d.label("VSS", "Metal4", snap(sum(VSS_STRAP) / 2), 2.0)
 d.label("VDDA", "Metal4", snap(sum(VDDA_STRAP) / 2), 2.0)
 
-clashes = d.check()
-for clash in clashes[:40]:
-    print(clash)
-if clashes:
-    sys.exit(f"{len(clashes)} clashes between nets")
-d.write(BUILD / "drusk_ctia.gds")
-print(f"drusk_ctia: {WIDTH:.2f} x {HEIGHT:.2f} um")
+d.finish(BUILD / "drusk_ctia.gds", WIDTH, HEIGHT)

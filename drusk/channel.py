@@ -1,0 +1,62 @@
+"""Deck pieces shared by the benches that drive the analog blocks with bench phases."""
+import os
+import sys
+from pathlib import Path
+
+from drusk import netlist, phases
+
+ROOT = Path(__file__).resolve().parents[1]
+
+VCM = 0.40
+THRESHOLD_PINS = 5.9e-3          # THP - THN, set once at tt
+RAMP = 0.5e-6                    # supply ramp from zero
+FIRST = 1.0e-6                   # start of slot 0; the bias settles before the judged slots
+
+
+def env(bench, name):
+    value = os.environ.get(name)
+    if value is None:
+        sys.exit(f"{bench}: {name} is not set; run this bench through signoff")
+    return value
+
+
+def blocks(bench, title, generation="0"):
+    """The five blocks, the jot and the bench's sources, ahead of the phase sources.
+
+    The supply ramps up from zero, because the operating point of the whole channel at ss
+    fails to converge and its transient fallback is not repeatable.
+    """
+    cells = env(bench, "SIGNOFF_NETLIST")
+    return [f"* {title}",
+            f".include {env(bench, 'SIGNOFF_HEADER')}",
+            f".include {cells}",
+            *netlist.missing_includes(cells),
+            f".include {ROOT / 'bench/jot.spice'}",
+            f"Vdda sa 0 PWL(0 0 {RAMP:.6g} {{vdd}})", "Rdda sa vdda 2", "Cdda vdda 0 100p",
+            f"Vvcm vcmi 0 {VCM}", "Rvcm vcmi vcm 100",
+            f"Vthp thpi 0 {VCM + THRESHOLD_PINS / 2}", "Rthp thpi thp 1k",
+            f"Vthn thni 0 {VCM - THRESHOLD_PINS / 2}", "Rthn thni thn 1k",
+            "Vpd pd 0 0",
+            f"Vgen gen 0 {generation}",
+            "Xjot vdda 0 jrst jtx col gen jot",
+            "Cjrst jrst 0 1p", "Cjtx jtx 0 1p",            # one cluster's gate lines
+            "Xbias vdda 0 pd col nb pb rst drusk_bias",
+            "Xctia vdda 0 pd nb pb vcm col rst vo drusk_ctia",
+            "Xcds vdda 0 pd vcm vo qp qn sra ssa rda srb ssb rdb qrst drusk_cds",
+            "Xdda vdda 0 pd nb pb qp qn thp thn ap an drusk_dda",
+            "Xlatch vdda 0 pd latch ap an cmp drusk_latch",
+            "Ccmp cmp 0 5f",
+            # routes between the blocks, as in the top level
+            "XCvo vo 0 cparasitic c=50f", "XCqp qp 0 cparasitic c=30f", "XCqn qn 0 cparasitic c=30f"]
+
+
+def phase_sources(spans, vdd):
+    """Each phase from the bench through the sequencer's output impedance; the jot, CTIA and
+    DDA gates are held in reset while the supply comes up."""
+    lines = []
+    for name, sig in spans.items():
+        if name in ("jrst", "rst", "qrst"):
+            sig = sig + [(0.0, FIRST)]
+        source = phases.pwl(phases.merge(sig), vdd) if sig else "0"
+        lines += [f"V{name} {name}_s 0 {source}", f"R{name} {name}_s {name} 1k"]
+    return lines
