@@ -71,11 +71,12 @@ estimate at ff is above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the in
 flicker noise leads what is left.
 
 CPU time of each bench in the CI run on this 8-core machine, read from the run folders with
-one thread an ngspice run and at most one run a core: chain 10.8 min a corner, threshold
-86 s a sample (60 samples, 86 min), power 7.3 min, pd 3.4 min, loop 29 s, noise 9 s and
-startup 5 s a corner; the analog configurations of the CTIA and the CDS bank took 42 and
-38 s of wall time for their rows, and the faults a few seconds each. The whole `.ci/run`,
-build and unit tests included, took 25.5 minutes and 137 CPU-min.
+one thread an ngspice run and at most one run a core: chain 9.4 min a corner, threshold
+74 s a sample (60 samples, 74 min), power 6.6 min, pd 3.1 min, loop 27 s, noise 8 s and
+startup 5 s a corner; the analog configurations of the CTIA and the CDS bank took 36 and
+31 s of wall time for their rows, and the faults a few seconds each. The whole `.ci/run`,
+build and unit tests included, took 22.7 minutes and 119 CPU-min, within the 180 CPU-min
+that the plan allows for the corners and the drawn core.
 
 ## Commands
 
