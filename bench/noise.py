@@ -120,9 +120,9 @@ def sampling_deck(r_out, col_source, temp_c):
         ".endc", ".end", ""])
 
 
-def read_deck():
+def read_deck(pins=THRESHOLD_PINS):
     """A CDS pair on the DDA: a differential source at the VO-side plates, 3 pF to each gate."""
-    half = THRESHOLD_PINS / 2
+    half = pins / 2
     return "\n".join([
         "* read configuration", *head(),
         "Vdda vdda 0 {vdd}", "Vpd pd 0 0",
@@ -226,6 +226,7 @@ def latch_noise_deck(common_mode, window):
 
 
 def estimate(work, temp_c):
+    """Gains and noise variances at VS - VR of the column, sampling and read configurations."""
     kt = measure.BOLTZMANN * (temp_c + 273.15)
 
     col = simulate(work, "column", column_deck(),
@@ -264,27 +265,37 @@ def estimate(work, temp_c):
     latch_in = (latch["latch_in_uv"] * 1e-6 / read["gain_read"]) ** 2
 
     parts = {"sampled": sampled, "read": read_in, "gate_reset": gate_reset, "latch": latch_in}
-    figures = {"cds_interval_ns": (CDS_INTERVAL * 1e9, 0),
-               "col_uv_per_e": (col_per_e * 1e6, 2), "vo_mv_per_e": (vo_per_e * 1e3, 4),
-               "sink_ua": (col["sink_ua"], 3), "gain_read": (read["gain_read"], 2),
-               "latch_window_ns": (window["window_ns"], 3),
-               "latch_in_uv": (latch["latch_in_uv"], 1)}
+    return {"col_per_e": col_per_e, "gain_cs": sampling["gain_cs"], "vo_per_e": vo_per_e,
+            "sink_ua": col["sink_ua"], "gain_read": read["gain_read"],
+            "read_out": read["ap_dc"] - read["an_dc"], "k": k, "common_mode": common_mode,
+            "window_ns": window["window_ns"], "latch_in_uv": latch["latch_in_uv"],
+            "parts": parts}
+
+
+def figures(chain):
+    out = {"cds_interval_ns": (CDS_INTERVAL * 1e9, 0),
+           "col_uv_per_e": (chain["col_per_e"] * 1e6, 2),
+           "vo_mv_per_e": (chain["vo_per_e"] * 1e3, 4),
+           "sink_ua": (chain["sink_ua"], 3), "gain_read": (chain["gain_read"], 2),
+           "latch_window_ns": (chain["window_ns"], 3),
+           "latch_in_uv": (chain["latch_in_uv"], 1)}
+    parts = chain["parts"]
     for name, variance in parts.items():
-        figures[f"{name}_uv"] = (math.sqrt(variance) * 1e6, 2)
+        out[f"{name}_uv"] = (math.sqrt(variance) * 1e6, 2)
     for name, variance in parts.items():
-        figures[f"noise_{name}_e"] = (math.sqrt(variance) / vo_per_e, 4)
-    figures["noise_e"] = (math.sqrt(sum(parts.values())) / vo_per_e, 4)
-    return figures
+        out[f"noise_{name}_e"] = (math.sqrt(variance) / chain["vo_per_e"], 4)
+    out["noise_e"] = (math.sqrt(sum(parts.values())) / chain["vo_per_e"], 4)
+    return out
 
 
 def main():
     work = Path(env("SIGNOFF_DIR"))
     temp_c = float(env("SIGNOFF_TEMP"))
     try:
-        figures = estimate(work, temp_c)
+        result = figures(estimate(work, temp_c))
     except (RuntimeError, measure.MeasureError) as error:
         sys.exit(f"noise: {error}")
-    for name, (value, digits) in figures.items():
+    for name, (value, digits) in result.items():
         print(f"{name} = {value:.{digits}f}")
 
 

@@ -40,40 +40,50 @@ def measured(log, names):
     values = kit.values(log)
     missing = [n for n in names if n not in values]
     if missing:
-        sys.exit(f"offset_terms: measures missing from the log: {missing}")
+        raise RuntimeError(f"measures missing from the log: {missing}")
     return values
 
 
-def main():
-    work = Path(channel.env("offset_terms", "SIGNOFF_DIR"))
-    vdd = float(channel.env("offset_terms", "SIGNOFF_VDD"))
+def terms(work, vdd):
+    """VS - VR at no charge and its parts, in volts at VO."""
     names = [f"{n}_{s}" for n in ("vo", "col", "fd") for s in ("r", "s")] + ["col_j", "fd_j"]
     runs = {}
     for label, with_transfer in (("kick", True), ("quiet", False)):
         text, interval = deck(vdd, with_transfer)
-        try:
-            log = kit.run(text, work, label)
-        except RuntimeError as error:
-            sys.exit(f"offset_terms: {error}")
-        v = measured(log, names)
+        v = measured(kit.run(text, work, label), names)
         runs[label] = {n: v[f"{n}_s"] - v[f"{n}_r"] for n in ("vo", "col", "fd")}
         runs[label]["follower"] = (v["col_r"] - v["col_j"]) / (v["fd_r"] - v["fd_j"])
 
     quiet = runs["quiet"]
     follower = quiet["follower"]
     if not 0.5 < follower < 1.0:
-        sys.exit(f"offset_terms: follower gain {follower:.3f} is not a follower's")
+        raise RuntimeError(f"follower gain {follower:.3f} is not a follower's")
     fd_term = -CIN_OVER_CF * follower * quiet["fd"]
     sink_term = -CIN_OVER_CF * (quiet["col"] - follower * quiet["fd"])
-    rest = quiet["vo"] - fd_term - sink_term
-    print(f"cds_interval_ns = {interval * 1e9:.1f}")
-    print(f"follower_gain = {follower:.4f}")
-    print(f"total_mv = {runs['kick']['vo'] * 1e3:.4f}")
-    print(f"kick_mv = {(runs['kick']['vo'] - quiet['vo']) * 1e3:.4f}")
-    print(f"fd_leak_mv = {fd_term * 1e3:.4f}")
-    print(f"fd_leak_pa = {-quiet['fd'] * FD_CAPACITANCE / interval * 1e12:.4f}")
-    print(f"sink_mv = {sink_term * 1e3:.4f}")
-    print(f"summing_node_mv = {rest * 1e3:.4f}")
+    return {"interval": interval, "follower": follower,
+            "total": runs["kick"]["vo"],
+            "kick": runs["kick"]["vo"] - quiet["vo"],
+            "fd_leak": fd_term,
+            "fd_leak_current": -quiet["fd"] * FD_CAPACITANCE / interval,
+            "sink": sink_term,
+            "summing_node": quiet["vo"] - fd_term - sink_term}
+
+
+def main():
+    work = Path(channel.env("offset_terms", "SIGNOFF_DIR"))
+    vdd = float(channel.env("offset_terms", "SIGNOFF_VDD"))
+    try:
+        t = terms(work, vdd)
+    except RuntimeError as error:
+        sys.exit(f"offset_terms: {error}")
+    print(f"cds_interval_ns = {t['interval'] * 1e9:.1f}")
+    print(f"follower_gain = {t['follower']:.4f}")
+    print(f"total_mv = {t['total'] * 1e3:.4f}")
+    print(f"kick_mv = {t['kick'] * 1e3:.4f}")
+    print(f"fd_leak_mv = {t['fd_leak'] * 1e3:.4f}")
+    print(f"fd_leak_pa = {t['fd_leak_current'] * 1e12:.4f}")
+    print(f"sink_mv = {t['sink'] * 1e3:.4f}")
+    print(f"summing_node_mv = {t['summing_node'] * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -118,35 +118,30 @@ def deck(vdd):
     return "\n".join(lines + control) + "\n"
 
 
-def main():
-    work = Path(channel.env("threshold", "SIGNOFF_DIR"))
-    seed = int(channel.env("threshold", "SIGNOFF_SEED") or 0)   # empty in a run without mismatch
-    vdd = float(channel.env("threshold", "SIGNOFF_VDD"))
-    try:
-        log = kit.run(deck(vdd), work, "threshold")
-    except RuntimeError as error:
-        sys.exit(f"threshold: {error}")
-    v = kit.values(log)
+class BenchError(RuntimeError):
+    pass
+
+
+def sample(work, vdd):
+    """Trip, transfer and threshold of both halves from one transient."""
+    v = kit.values(kit.run(deck(vdd), work, "threshold"))
     names = [f"{p}_{slot}" for slot, _, _ in READS for p in ("y", "q", "vr", "vs", "c")]
     names += [f"{p}_{step}" for step in range(SEARCH_STEPS) for p in ("sy", "sc")]
     missing = [n for n in names + ["col_reset"] if n not in v]
     if missing:
-        sys.exit(f"threshold: measures missing from the log: {missing[:5]}")
+        raise BenchError(f"measures missing from the log: {missing[:5]}")
 
     # latch trip at the preamp output, from the search decisions
     levels = [v[f"sy_{step}"] for step in range(SEARCH_STEPS)]
     bits = [1 if v[f"sc_{step}"] > vdd / 2 else 0 for step in range(SEARCH_STEPS)]
-    try:
-        trip = measure.trip_from_decisions(levels, bits, TRIP_TOLERANCE)
-    except measure.MeasureError as error:
-        sys.exit(f"threshold: {error}")
+    trip = measure.trip_from_decisions(levels, bits, TRIP_TOLERANCE)
 
     # each judged read must fall on the side of the trip that its decision says
     disagree = [slot for slot, _, _ in READS
                 if abs(v[f"y_{slot}"] - trip) > AGREEMENT_MARGIN
                 and (v[f"c_{slot}"] > vdd / 2) != (v[f"y_{slot}"] > trip)]
     if disagree:
-        sys.exit(f"threshold: decisions of slots {disagree} disagree with the trip level")
+        raise BenchError(f"decisions of slots {disagree} disagree with the trip level")
 
     halves, k_cds, gain_vo, zero = {}, [], [], []
     for half in ("a", "b"):
@@ -154,20 +149,33 @@ def main():
         try:
             halves[half] = measure.threshold_from_two(q_low, v[f"y_{s_low}"], q_high, v[f"y_{s_high}"], trip)
         except measure.MeasureError as error:
-            sys.exit(f"threshold: half {half}: {error}")
+            raise BenchError(f"half {half}: {error}") from error
         signal_low = v[f"vs_{s_low}"] - v[f"vr_{s_low}"]
         signal_high = v[f"vs_{s_high}"] - v[f"vr_{s_high}"]
         k_cds.append((v[f"q_{s_high}"] - v[f"q_{s_low}"]) / (signal_high - signal_low))
         slope = (signal_high - signal_low) / (q_high - q_low)
         gain_vo.append(slope)
         zero.append(signal_low - q_low * slope)
+    return {"trip": trip, "k_cds": sum(k_cds) / 2, "vo_per_e": sum(gain_vo) / 2,
+            "offset_vo": sum(zero) / 2, "col_reset": v["col_reset"], "halves": halves}
+
+
+def main():
+    work = Path(channel.env("threshold", "SIGNOFF_DIR"))
+    seed = int(channel.env("threshold", "SIGNOFF_SEED") or 0)   # empty in a run without mismatch
+    vdd = float(channel.env("threshold", "SIGNOFF_VDD"))
+    try:
+        result = sample(work, vdd)
+    except (RuntimeError, measure.MeasureError) as error:
+        sys.exit(f"threshold: {error}")
+    halves = result["halves"]
     chosen = "a" if seed % 2 == 0 else "b"
 
-    print(f"latch_trip_mv = {trip * 1e3:.4f}")
-    print(f"k_cds = {sum(k_cds) / 2:.4f}")
-    print(f"vo_per_e_mv = {sum(gain_vo) / 2 * 1e3:.4f}")
-    print(f"offset_vo_mv = {sum(zero) / 2 * 1e3:.4f}")
-    print(f"col_reset_v = {v['col_reset']:.4f}")
+    print(f"latch_trip_mv = {result['trip'] * 1e3:.4f}")
+    print(f"k_cds = {result['k_cds']:.4f}")
+    print(f"vo_per_e_mv = {result['vo_per_e'] * 1e3:.4f}")
+    print(f"offset_vo_mv = {result['offset_vo'] * 1e3:.4f}")
+    print(f"col_reset_v = {result['col_reset']:.4f}")
     print(f"threshold_a_e = {halves['a']:.4f}")
     print(f"threshold_b_e = {halves['b']:.4f}")
     print(f"split_e = {halves['a'] - halves['b']:.4f}")

@@ -1,12 +1,12 @@
-PYTHON ?= python3
 YOSYS ?= yosys
 IVERILOG ?= iverilog
 NGSPICE ?= ngspice
 
 SEQ_WAIT ?= 8
+SEQ_SYN_DIR ?= build
 SG13G2_STDCELL ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SG13G2_LIBERTY ?= $(SG13G2_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-SG13G2_CELL_SPICE ?= $(SG13G2_STDCELL)/spice/sg13g2_stdcell.spice
+SG13G2_CELL_VERILOG ?= $(SG13G2_STDCELL)/verilog/sg13g2_stdcell.v
 
 # SYNTHESIS SCRIPT
 # The clock gate stays a black box through read_slang and is mapped to fixed
@@ -29,8 +29,8 @@ SEQ_YOSYS_SCRIPT = \
   select -assert-none t:$$*; \
   select -assert-count 1 w:clk %co1 c:* %i; \
   select -assert-count 1 w:clk %co1:+[A] t:sg13g2_and2_1 %i; \
-  tee -o build/drusk_seq_syn.stat stat -liberty $(SG13G2_LIBERTY); \
-  write_verilog -noattr -noexpr build/drusk_seq_syn.v
+  tee -o $(SEQ_SYN_DIR)/drusk_seq_syn.stat stat -liberty $(SG13G2_LIBERTY); \
+  write_verilog -noattr -noexpr $(SEQ_SYN_DIR)/drusk_seq_syn.v
 
 .PHONY: seq
 
@@ -40,12 +40,42 @@ build/drusk_seq.vvp: rtl/drusk_seq_cosim.sv rtl/drusk_seq.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s drusk_seq_cosim -P drusk_seq_cosim.WAIT=$(SEQ_WAIT) -o $@ $^
 
-build/drusk_seq_syn.v: rtl/drusk_seq.sv scripts/drusk_seq_clock_gate_map.v
+$(SEQ_SYN_DIR)/drusk_seq_syn.v: rtl/drusk_seq.sv scripts/drusk_seq_clock_gate_map.v
 	@mkdir -p $(@D)
-	$(YOSYS) -q -l build/drusk_seq_syn.log -p '$(SEQ_YOSYS_SCRIPT)'
+	$(YOSYS) -q -l $(SEQ_SYN_DIR)/drusk_seq_syn.log -p '$(SEQ_YOSYS_SCRIPT)'
 
-build/drusk_seq.spice: build/drusk_seq_syn.v scripts/verilog_to_spice.py
-	$(PYTHON) scripts/verilog_to_spice.py $< --kit-spice $(SG13G2_CELL_SPICE) -o $@
+# KIT-CELL SPICE
+# write_spice orders each instance's pins as its cell module's ports. The
+# kit's Verilog port lists follow its SPICE order without the supplies, for
+# every cell but the clock gate sg13g2_slgcp_1, which the script refuses.
+# VDDD and VSS are appended to each cell, and the wrapper puts them first on
+# drusk_seq as the decks expect. add skips black boxes, so the cells are
+# ordinary empty modules until it has run.
+SEQ_SPICE_SCRIPT = \
+  read_verilog -lib build/sg13g2_stdcell_ports.v; \
+  read_verilog build/drusk_seq_syn.v; \
+  rename drusk_seq drusk_seq_core; \
+  read_verilog scripts/drusk_seq_spice_top.v; \
+  hierarchy -check -top drusk_seq; \
+  select -assert-none t:sg13g2_slgcp_*; \
+  select -set cells =A:blackbox; \
+  setattr -mod -unset blackbox @cells; \
+  setattr -mod -set keep_hierarchy 1 @cells; \
+  add -global_input VDDD 1; \
+  add -global_input VSS 1; \
+  flatten; \
+  setattr -mod -set blackbox 1 @cells; \
+  setattr -mod -unset top drusk_seq; \
+  opt_clean -purge; \
+  check -assert; \
+  write_spice -neg VSS -pos VDDD build/drusk_seq.spice
+
+build/sg13g2_stdcell_ports.v: $(SG13G2_CELL_VERILOG)
+	@mkdir -p $(@D)
+	grep -E '^\s*(module|input|output|inout|endmodule)\b' $< > $@
+
+build/drusk_seq.spice: build/drusk_seq_syn.v build/sg13g2_stdcell_ports.v scripts/drusk_seq_spice_top.v
+	$(YOSYS) -q -l build/drusk_seq_spice.log -p '$(SEQ_SPICE_SCRIPT)'
 
 # SMOKE BENCHES
 # ngspice runs from the repository root, where the decks find build/. A deck

@@ -1,0 +1,2 @@
+techmap -map $::env(CLOCK_GATE_MAP)
+hierarchy -top $::env(DESIGN_NAME)

@@ -1,0 +1,2 @@
+filler_placement $::env(FLOW_FILL_CELLS)
+check_placement

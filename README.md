@@ -89,10 +89,15 @@ that the plan allows for the corners and the drawn core.
 | `make seq` | compiles the sequencer for co-simulation and synthesises it to kit cells |
 | `make layout` | draws `drusk_ctia` and `drusk_cds` with the kit's PCells and gdstk into `build/layout/` |
 | `make layout-png` | remakes the layout pictures `doc/layout_ctia.png` and `doc/layout_cds.png` |
+| `make flow` | takes the sequencer through the kit's stock OpenROAD flow into `build/flow/` and prints its slack and violations |
+| `make channels` | runs the model at 20 mismatch samples at tt and fits the bit density of each channel (about 25 CPU-min) |
+| `make density` | fits the bit density of the 20 thresholds in `tests/cases/density_channels.csv` |
+| `make datasheet-plots` | remakes the datasheet curves from `build/signoff/drusk` and `make channels` (`DATASHEET_RUN` names the run) |
 
 The project needs the `signoff` command, ngspice 45 with OSDI, Icarus Verilog, Yosys
-with `read_slang`, KLayout with its Python module, Python 3 with gdstk, and the IHP SG13G2
-kit under `$PDK_ROOT`. Sign-off is
+with `read_slang`, KLayout with its Python module, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with gdstk, numpy and matplotlib, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Sign-off is
 `signoff run signoff/drusk.toml`, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which `.ci/run` prints.
@@ -209,6 +214,10 @@ Every simulation runs on one thread with gmin = 1e-15 S (see
 | pd | whole macro in power-down with the clock running, sequencer as kit cells | idd_ua |
 | loop | CTIA loop gain in the amplify and reset switch states, Tian's double injection | pm_amplify_deg, pm_reset_deg, leak_sum_pa |
 | startup | bias after PD release and after a 10 us supply ramp, settling to 0.05% | start_us |
+| model | the channel model's block simulations at the corner (the noise bench's column, sampling and read configurations, the read configuration with the pins at zero, the latch trip behind the preamp's output impedance, the offset terms), then the threshold bench's transient without mismatch | threshold_error_e, model_threshold_e, the block figures and the threshold's shares |
+| model_channel | the model's block simulations alone | model_threshold_e and the block figures |
+| seq | Icarus testbench around a reference model of the slot timing, power-down and wake-up, WAIT 8 to 14 on the RTL and 8 on the kit-cell netlist, and a reset test on both | failures, reset_unknowns |
+| flow | the sequencer through the kit's stock OpenROAD flow, then timed at the slow and fast Liberty corners one at a time with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 Benches without rows, run by `signoff sim signoff/drusk.toml BENCH --corner C`:
 
@@ -225,3 +234,54 @@ offsets at no charge drop out of it.
 
 The noise figure is an estimate from .noise with each clocked configuration held static,
 because ngspice has no periodic noise analysis, and says so.
+
+## Model
+
+`drusk/model.py` holds the channel as a chain of linear gains and offsets. VS - VR is the
+jot's column gain times the CTIA's closed-loop gain times the charge, plus the terms that
+move VO between the samples without charge (the CTIA's recovery from the JTX kick, the
+jot's floating-diffusion leak, the column sink's hold and the summing node's drift). The
+preamplifier multiplies VS - VR by the CDS transfer and its signal gain and subtracts the
+pins times its threshold gain, and the latch trips where that difference reaches its own
+trip. Each figure comes from a block simulation at the corner, made by the model bench
+itself: the column and sampling configurations of the noise bench give the two gains, the
+read configuration with the pins at 5.9 mV and at zero gives the read gain, the threshold
+gain and the preamp's offset, a bisection of the latch behind the preamp's output
+impedance gives its trip, and the offset_terms decks give the four terms. The noise is
+the noise bench's estimate.
+
+The model bench then runs the threshold bench's transient without mismatch and prints
+threshold_error_e, the difference between the model's threshold and the mean of the two
+halves' thresholds. That transistor figure stands for the transistors' mean at the corner,
+because a run without mismatch puts every device at its mean. The model takes the read
+and threshold gains with the preamp's gates held at VCM, while the channel's read shares
+charge through the CDS pair. At tt the ratio of the two gains is 0.313 in the model and
+0.326 in the threshold bench's own reads (slope of AP - AN over the two charges, and its
+value at VS - VR = 0), and that 4% is most of the 0.018 e- between them.
+
+`make channels` runs the model at 20 mismatch samples, each a model channel, and
+`scripts/density.py` draws 10^6 jots a channel at H = 1 and H = 2 with 0.35 e- of read
+noise and fits the threshold and read noise of each from its bit densities
+(`drusk/density.py`, equation (1) of "Threshold Uniformity Improvement in 1b QIS Readout
+Circuit"). The model channels' mismatch covers the blocks that the model simulates. It
+leaves out the CDS pairs' own capacitor and switch mismatch, because the read configuration
+takes ideal 3 pF capacitors.
+
+## Sequencer views and flow
+
+`bench/seq_tb.sv` checks every output of the sequencer on every clock and PD edge against
+a reference model of the slot table, over 62 fixed-seed power-down episodes a run (PD in
+the synchroniser, in the wait and mid-slot, short pulses, releases with the clock high and
+low), for every WAIT from 8 to 14 on the RTL and for WAIT 8 on the kit-cell netlist.
+`bench/seq_reset_tb.sv` counts unknown outputs after PD, with the clock and CMP unknown
+before it. A release of PD while CLK is high resolves differently in the two views
+(`doc/notes/seq-release-edge.rst`), and the testbench accepts either outcome there.
+
+The kit-cell SPICE view `build/drusk_seq.spice` is written by Yosys's `write_spice`, with
+the kit's Verilog port lists giving each cell's pin order (`doc/notes/seq-write-spice.rst`).
+
+`bench/flow.py` runs the kit's stock OpenROAD flow on `flow/config.mk` and
+`flow/constraint.sdc` with the slow and fast Liberty corners, then times the routed
+sequencer at each corner alone with a 5% derate (`doc/notes/flow-sequencer.rst`). The
+flow's own LVS is not run, because its `make lvs` fails as installed.
+
