@@ -24,59 +24,76 @@ preamplifier (DDA) and a StrongARM latch.
 Every block is transistors. The CTIA and the CDS bank are drawn, and the sign-off
 configuration simulates their C-only extraction; the bias, the DDA, the latch and the
 output buffers are schematics with estimated wire loads. The extracted figures come from
-the `signoff run` of this revision on a clean clone (the CI run). Sign-off labels such a
-mixed run "on the schematic", because three blocks are not drawn. The schematic figures
-come from `signoff sim signoff/drusk.toml threshold chain --schematic` at revision e0705eb,
-which differs from this one only in the threshold bench (eight search slots and slot 0 at
-1.5 us) and the chain's 0.5 ns step. The model does not exist yet, so no figure comes from it.
+the `signoff run` of CI on a clean clone at revision bbe62f4, which ended SIGNOFF PASS for
+all three configurations. Sign-off labels such a mixed run "on the schematic", because
+three blocks are not drawn. The schematic figures come from `signoff sim
+signoff/drusk.toml threshold chain --schematic` at revision e0705eb, which differs from
+this one only in the threshold bench (eight search slots and slot 0 at 1.5 us) and the
+chain's 0.5 ns step. The model figures come from the model bench in the same CI run, and
+the model's sigma from `make channels` at bbe62f4. The datasheet is `doc/datasheet.md`.
 
-| Row | Limit | tt sch. | tt ext. | ss sch. | ss ext. | ff sch. | ff ext. | Status |
-|---|---|---|---|---|---|---|---|---|
-| correct_bits_tt, correct_bits | 12 of 12 | 12 | 12 | 12 | 12 | 12 | 12 | met |
-| bright_jots (project row) | 3 of 3 | 3 | 3 | 3 | 3 | 3 | 3 | met |
-| wakeup | at most 3.0 us | 2.53 | 2.53 | 2.53 | 2.53 | 2.53 | 2.53 | met |
-| threshold_mean, 20 samples | 0.4 to 0.6 e- | 0.494 | 0.514 | 0.506 | 0.556 | 0.474 (19) | 0.498 | met |
-| threshold_sigma, 20 samples | at most 0.15 e- | 0.098 | 0.115 | 0.096 | 0.106 | 0.118 (19) | 0.134 | met |
-| noise (estimate) | at most 0.2 e- | 0.149 | 0.149 | 0.125 | 0.126 | 0.177 | 0.177 | met |
-| pd_current | at most 2 uA | | | | | | 1.14 | met |
-| active_power | at most 0.55 mW | | 0.466 | | | | | met |
-| ctia_pm_amplify | at least 60 deg | 111.3 | 110.0 | 127.3 | 125.1 | 111.6 | 110.4 | met |
-| ctia_pm_reset | at least 60 deg | 76.2 | 71.5 | 86.0 | 78.7 | 73.5 | 69.4 | met |
-| bias_startup | at most 1.0 us | 0.48 | 0.48 | 0.63 | 0.63 | 0.40 | 0.40 | met |
-| model_agreement, logic and flow rows | | | | | | | | not built |
+| Row | Limit | tt sch. | tt ext. | tt model | ss sch. | ss ext. | ss model | ff sch. | ff ext. | ff model | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| correct_bits_tt, correct_bits | 12 of 12 | 12 | 12 | | 12 | 12 | | 12 | 12 | | met |
+| bright_jots (project row) | 3 of 3 | 3 | 3 | | 3 | 3 | | 3 | 3 | | met |
+| wakeup | at most 3.0 us | 2.53 | 2.53 | | 2.53 | 2.53 | | 2.53 | 2.53 | | met |
+| threshold_mean, 20 samples | 0.4 to 0.6 e- | 0.494 | 0.514 | 0.484 | 0.506 | 0.556 | 0.522 | 0.474 (19) | 0.498 | 0.477 | met |
+| threshold_sigma, 20 samples | at most 0.15 e- | 0.098 | 0.115 | 0.136 | 0.096 | 0.106 | | 0.118 (19) | 0.134 | | met |
+| noise (estimate) | at most 0.2 e- | 0.149 | 0.149 | 0.149 | 0.125 | 0.126 | 0.126 | 0.177 | 0.177 | 0.177 | met |
+| pd_current | at most 2 uA | | | | | | | | 1.14 | | met |
+| active_power | at most 0.55 mW | | 0.466 | | | | | | | | met |
+| ctia_pm_amplify | at least 60 deg | 111.3 | 110.0 | | 127.3 | 125.1 | | 111.6 | 110.4 | | met |
+| ctia_pm_reset | at least 60 deg | 76.2 | 71.5 | | 86.0 | 78.7 | | 73.5 | 69.4 | | met |
+| bias_startup | at most 1.0 us | 0.48 | 0.48 | | 0.63 | 0.63 | | 0.40 | 0.40 | | met |
+| model_agreement | at most 0.05 e- | | | 0.018 | | | 0.024 | | | 0.002 | met |
+| model_threshold (project row) | 0.4 to 0.6 e- | | | 0.484 | | | 0.522 | | | 0.477 | met |
 
-Figures marked (19) are from 19 of the 20 samples: on the schematic, ff sample 11 stopped
-with "timestep too small" at a latch strobe and gave no figure. Every one of the 60
-extracted samples gave a figure. The schematic noise, margins and start-up come from
-`signoff sim signoff/drusk.toml noise loop startup --corner C` at revision 58af068, whose
-blocks are those of this revision.
+The model's threshold (model_threshold_e) is that of its nominal channel, and model_agreement
+holds it to the channel's threshold without mismatch at the same corner (0.502, 0.546 and
+0.476 e- with the drawn blocks). Figures marked (19) are from 19 of the 20 samples: on the
+schematic, ff sample 11 stopped with "timestep too small" at a latch strobe and gave no
+figure. Every one of the 60 extracted samples gave a figure. The schematic noise, margins
+and start-up come from `signoff sim signoff/drusk.toml noise loop startup --corner C` at
+revision 58af068, whose blocks are those of this revision.
+
+The sequencer's rows, from the same CI run:
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| logic_bench | 0 failures | 0 (WAIT 8 to 14 on the RTL, 8 on the kit-cell netlist) | met |
+| logic_reset | 0 unknown outputs | 0 (RTL and kit-cell netlist) | met |
+| flow_setup_slack | at least 0 ns | 4.42 ns (slow corner) | met |
+| flow_hold_slack | at least 0 ns | 0.12 ns (fast corner) | met |
+| flow_violations | 0 | 0 | met |
 
 The analog configurations of the drawn blocks pass with zero DRC errors and an LVS match:
 the CTIA's reset-mode margin is 72.3, 80.8 and 69.9 degrees and the CDS bank's nominal
 threshold 0.508, 0.526 and 0.494 e- at tt, ss and ff, each with only that block drawn
-(CI run). The planted faults startup_open
-(bias start-up) and layout_dummy_cf (a dummy drawn as a second Cf unit, refused by LVS) are
-caught.
+(CI run). The planted faults are caught: startup_open (bias start-up) by bias_startup,
+layout_dummy_cf (a dummy drawn as a second Cf unit) by the CTIA's LVS, dda_pins_swapped
+(the preamp's threshold pair on the opposite pins) by model_threshold at -0.50 to -0.82 e-,
+and seq_ss_overlap (the signal sample one cycle too long) by logic_bench.
 
 The pins are set to 5.9 mV from the extracted tt run without mismatch (0.502 e-). On the
 schematic the three means lie within 0.45 to 0.55 e-; with the drawn blocks ss reads 0.556
 e- and ff's sigma 0.134 e-, within the specification's limits but above the 0.55 e- and
 0.12 e- that we aim at. The terms that set the threshold at each corner are in
-`doc/notes/offset-balance.rst`. Outside the sign-off corners, ff devices with wcs passives
-read 0.393 e- on the extracted core, below 0.4 e-, and stand on the pending list
-(`doc/notes/crossed-corners.rst`).
+`doc/notes/offset-balance.rst`, and the model bench prints them as shares of the threshold.
+Outside the sign-off corners, ff devices with wcs passives read 0.389 to 0.393 e- on the
+extracted core, below 0.4 e-, and stand on the pending list after three recorded attempts
+(`doc/attempts/crossed_ff_wcs.rst`, `doc/notes/crossed-corners.rst`).
 
 The power run at tt drew 0.466 mW from VDDA, VDDD and the column together. The noise
 estimate at ff is above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the input pair's
 flicker noise leads what is left.
 
-CPU time of each bench in the CI run on this 8-core machine, read from the run folders with
-one thread an ngspice run and at most one run a core: chain 9.4 min a corner, threshold
-74 s a sample (60 samples, 74 min), power 6.6 min, pd 3.1 min, loop 27 s, noise 8 s and
-startup 5 s a corner; the analog configurations of the CTIA and the CDS bank took 36 and
-31 s of wall time for their rows, and the faults a few seconds each. The whole `.ci/run`,
-build and unit tests included, took 22.7 minutes and 119 CPU-min, within the 180 CPU-min
-that the plan allows for the corners and the drawn core.
+CPU time of each bench in the CI run on this 8-core machine, read from the run folders' file
+times with one thread an ngspice run: chain 9.3 min a corner, threshold 72 s a sample (60
+samples, 72 min), power 6.5 min, model 2.6 min and model_channel 1.4 min a corner, pd 2.4
+min, flow 58 s, loop 24 s, seq 10 s, noise 7 s and startup 5 s a corner. The faults took
+about 4 CPU-min (dda_pins_swapped reruns model_channel at three corners) and the analog
+configurations of the CTIA and the CDS bank about a minute. The whole `.ci/run`, build and
+unit tests included, took 24.0 minutes and 123 CPU-min, within the plan's 200 CPU-min.
 
 ## Commands
 
@@ -263,7 +280,9 @@ value at VS - VR = 0), and that 4% is most of the 0.018 e- between them.
 `scripts/density.py` draws 10^6 jots a channel at H = 1 and H = 2 with 0.35 e- of read
 noise and fits the threshold and read noise of each from its bit densities
 (`drusk/density.py`, equation (1) of "Threshold Uniformity Improvement in 1b QIS Readout
-Circuit"). The model channels' mismatch covers the blocks that the model simulates. It
+Circuit"). Its record at this revision is `doc/records/channels.rst`: every channel was
+fitted within 0.011 e- of its threshold and 0.028 e- of its read noise. The model channels'
+mismatch covers the blocks that the model simulates. It
 leaves out the CDS pairs' own capacitor and switch mismatch, because the read configuration
 takes ideal 3 pF capacitors.
 

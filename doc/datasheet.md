@@ -70,9 +70,10 @@ mismatch samples where the row says so. The corners are tt (1.2 V, 27 C), ss (1.
   signoff/drusk.toml BENCH --schematic` at revision e0705eb for the threshold and chain
   rows and at 58af068 for the others, whose blocks are those of this revision).
 - ext.: the CTIA and the CDS bank from their C-only extraction, the other blocks as
-  schematics (the `signoff run signoff/drusk.toml` of CI at revision REV).
+  schematics (the `signoff run signoff/drusk.toml` of CI at revision bbe62f4).
 - model: the channel model (`drusk/model.py`) from block simulations at the corner, in the
-  same CI run. Its sigma is that of 20 model channels at tt (`make channels`, revision REV).
+  same CI run. Its sigma is that of 20 model channels at tt (`make channels` at revision
+  bbe62f4).
 
 | Row | Limit | tt sch. | tt ext. | tt model | ss sch. | ss ext. | ss model | ff sch. | ff ext. | ff model |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -97,16 +98,17 @@ corner that it is timed at (setup slack 4.42 ns, hold slack 0.12 ns with a 5% de
 routed without violations).
 
 At ff devices with wcs passives, 1.32 V and 85 C, outside the three corners above, the
-nominal threshold is 0.393 e- on the extracted core, below the 0.4 e- of the
-specification. The jot's floating-diffusion leakage sets that figure, and the row stands
-open (`doc/attempts/crossed_ff_wcs.rst`).
+nominal threshold is 0.389 to 0.393 e- on the extracted core, below the 0.4 e- of the
+specification. The jot's floating-diffusion leakage sets that figure, three attempts did
+not lift it without moving ss above 0.6 e-, and the row stands open
+(`doc/attempts/crossed_ff_wcs.rst`).
 
 ## Curves
 
 ![Threshold over mismatch](datasheet_threshold.png)
 
 The threshold of 20 mismatch samples at each corner, with the pins at 5.9 mV (extracted CTIA
-and CDS, CI run at revision REV). The grey band is the specification's 0.4 to 0.6 e-.
+and CDS, CI run at revision bbe62f4). The grey band is the specification's 0.4 to 0.6 e-.
 
 ![Noise density](datasheet_noise.png)
 
@@ -119,7 +121,7 @@ preamplifier, the gate reset and the latch.
 Bit density against exposure H for 20 model channels at tt, each with its own threshold
 from the model's block figures with mismatch, 0.35 e- of read noise and 10^6 jots at H = 1
 and H = 2. Each curve is the Poisson-Gaussian density at the threshold and read noise that
-the fit found (`make channels`, revision REV).
+the fit found (`make channels`, revision bbe62f4).
 
 ![CTIA layout](layout_ctia.png) ![CDS layout](layout_cds.png)
 
