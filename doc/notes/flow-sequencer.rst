@@ -68,8 +68,9 @@ Timing
 
 Each corner is timed in an openroad session of its own, so that no clock latency mixes
 the two corners. The session extracts the routed design with the flow's OpenRCX rules,
-scales R and C by 1.11 at the slow corner and by 0.89 at the fast one, and reads the SDC
-with the tree built. setup_slack_ns and hold_slack_ns are the worst of the two corners,
+scales R and C by 1.11 at the slow corner and by 0.89 at the fast one (sign-off's timing
+help puts the kit's own corner rules about 11% from nominal, and the flow ships only the
+nominal rules), and reads the SDC with the tree built. setup_slack_ns and hold_slack_ns are the worst of the two corners,
 and route_violations is the detailed router's final count, read from its DRC report and
 checked against the last count in its log.
 
