@@ -59,7 +59,7 @@ def build(work, vdd, temp_c):
     threshold_gain = (preamp_offset - chain["read_out"]) / THRESHOLD_PINS
     latch = noise.simulate(work, "latch_trip", latch_trip_deck(chain["common_mode"]),
                            ("latch_trip",))
-    terms = offset_terms.terms(work, vdd)
+    terms = offset_terms.terms(work, vdd, ctia_gain=chain["gain_cs"])
     return model.Channel(
         column_gain=chain["col_per_e"],
         ctia_gain=chain["gain_cs"],

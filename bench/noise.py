@@ -11,7 +11,7 @@ from drusk.channel import THRESHOLD_PINS, VCM  # noqa: E402
 
 VCM_NOISE = 5e-9              # port limit of the VCM pin, V/rtHz
 VCM_IMPEDANCE = 100.0         # port limit of the VCM pin, ohm
-CDS_INTERVAL = (phases.SLOT_PHASES["ss"][1] - phases.SLOT_PHASES["sr"][1]) * phases.CYCLE
+CDS_INTERVAL = phases.CDS_INTERVAL
 F_START, F_STOP = 1e3, 10e9
 ELECTRONS = 10.0              # charge step of the gain measurement
 PROBE = 0.5e-3                # latch input difference of the window transient
@@ -35,16 +35,9 @@ def simulate(work, name, text, wanted):
 
 
 def read_spectrum(path):
-    freq, density = [], []
-    for line in Path(path).read_text().split("\n"):
-        parts = line.split()
-        if len(parts) < 2:
-            continue
-        freq.append(float(parts[0]))
-        density.append(float(parts[1]) ** 2)      # onoise_spectrum is in V/rtHz
-    if len(freq) < 10:
-        raise measure.MeasureError(f"noise: spectrum {path} has {len(freq)} points")
-    return freq, density
+    """Power density in V^2/Hz from a wrdata file of onoise_spectrum (V/rtHz)."""
+    freq, amplitude = kit.spectrum(path)
+    return freq, [a ** 2 for a in amplitude]
 
 
 def head():

@@ -10,7 +10,7 @@ from drusk.channel import FIRST  # noqa: E402
 
 SLOTS = [(0, "a"), (1, "b"), (2, "a")]
 JUDGED = 2                       # slot whose samples are read
-CIN_OVER_CF = 10.0
+CIN_OVER_CF = 10.0               # CTIA gain of the split when none is measured
 FD_CAPACITANCE = 2.6e-15         # jot model, 420 uV per electron
 
 
@@ -44,8 +44,11 @@ def measured(log, names):
     return values
 
 
-def terms(work, vdd):
-    """VS - VR at no charge and its parts, in volts at VO."""
+def terms(work, vdd, ctia_gain=CIN_OVER_CF):
+    """VS - VR at no charge and its parts, in volts at VO.
+
+    The split refers the column's drift to VO through ctia_gain; the total does not use it.
+    """
     names = [f"{n}_{s}" for n in ("vo", "col", "fd") for s in ("r", "s")] + ["col_j", "fd_j"]
     runs = {}
     for label, with_transfer in (("kick", True), ("quiet", False)):
@@ -58,8 +61,8 @@ def terms(work, vdd):
     follower = quiet["follower"]
     if not 0.5 < follower < 1.0:
         raise RuntimeError(f"follower gain {follower:.3f} is not a follower's")
-    fd_term = -CIN_OVER_CF * follower * quiet["fd"]
-    sink_term = -CIN_OVER_CF * (quiet["col"] - follower * quiet["fd"])
+    fd_term = -ctia_gain * follower * quiet["fd"]
+    sink_term = -ctia_gain * (quiet["col"] - follower * quiet["fd"])
     return {"interval": interval, "follower": follower,
             "total": runs["kick"]["vo"],
             "kick": runs["kick"]["vo"] - quiet["vo"],

@@ -68,3 +68,35 @@ def run(deck_text, folder, name="run"):
         reason = bad[0] if bad else f"exit code {result.returncode}"
         raise RuntimeError(f"ngspice failed in {deck}: {reason} (see {name}.log)")
     return log
+
+
+def spectrum(path):
+    """Frequency and value columns of a wrdata file of one noise vector."""
+    freq, value = [], []
+    for line in Path(path).read_text().split("\n"):
+        parts = line.split()
+        if len(parts) < 2:
+            continue
+        freq.append(float(parts[0]))
+        value.append(float(parts[1]))
+    if len(freq) < 10:
+        raise RuntimeError(f"spectrum {path} has {len(freq)} points")
+    return freq, value
+
+
+def sample_figures(run, bench, corner, name):
+    """{sample: figure} over the mismatch samples of one bench at one corner of a
+    `signoff sim` or `signoff run` folder, from each run's command.log."""
+    found = {}
+    for log in Path(run, "spec", bench).glob(f"{corner}_sample_*/command.log"):
+        number = re.fullmatch(rf"{corner}_sample_(\d+)", log.parent.name)
+        if not number:
+            continue
+        figures = values(log.read_text())
+        if name not in figures:
+            raise RuntimeError(f"no {name} in {log}")
+        found[int(number.group(1))] = figures[name]
+    if not found:
+        raise RuntimeError(f"no {bench} samples at {corner} in {run}")
+    return dict(sorted(found.items()))
+

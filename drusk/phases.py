@@ -16,6 +16,9 @@ SLOT_PHASES = {
     "latch": (18, 19),
 }
 
+# end of SR to end of SS of one pair
+CDS_INTERVAL = (SLOT_PHASES["ss"][1] - SLOT_PHASES["sr"][1]) * CYCLE
+
 
 def slot_start(slot, first=0.0):
     return first + slot * SLOT_CYCLES * CYCLE

@@ -1,23 +1,12 @@
 #!/usr/bin/env python3
 """Thresholds of the model channels, one a mismatch sample, from a model_channel run folder."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from drusk import kit  # noqa: E402
-
-
-def sample_logs(run, corner):
-    folder = Path(run) / "spec" / "model_channel"
-    logs = {}
-    for path in folder.glob(f"{corner}_sample_*/command.log"):
-        number = re.fullmatch(rf"{corner}_sample_(\d+)", path.parent.name)
-        if number:
-            logs[int(number.group(1))] = path
-    return dict(sorted(logs.items()))
 
 
 def main():
@@ -28,16 +17,15 @@ def main():
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args()
 
-    logs = sample_logs(args.run, args.corner)
-    if len(logs) != args.samples:
-        sys.exit(f"channels: {len(logs)} sample logs in {args.run}, {args.samples} expected")
+    try:
+        thresholds = kit.sample_figures(args.run, "model_channel", args.corner, "model_threshold_e")
+    except RuntimeError as error:
+        sys.exit(f"channels: {error}")
+    if len(thresholds) != args.samples:
+        sys.exit(f"channels: {len(thresholds)} samples in {args.run}, {args.samples} expected")
     lines = [f"# model_channel at {args.corner}, one channel a mismatch sample; written by "
              "scripts/channels.py", "channel,threshold_e"]
-    for number, path in logs.items():
-        figures = kit.values(path.read_text())
-        if "model_threshold_e" not in figures:
-            sys.exit(f"channels: no model_threshold_e in {path}")
-        lines.append(f"{number},{figures['model_threshold_e']:.4f}")
+    lines += [f"{number},{value:.4f}" for number, value in thresholds.items()]
     Path(args.output).write_text("\n".join(lines) + "\n")
 
 

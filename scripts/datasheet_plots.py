@@ -16,12 +16,11 @@ from drusk import kit, phases  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
-CDS_INTERVAL = (phases.SLOT_PHASES["ss"][1] - phases.SLOT_PHASES["sr"][1]) * phases.CYCLE
 SIZE = (6.0, 3.4)
 
 
-def figure(run, bench, folder, name):
-    log = Path(run) / "spec" / bench / folder / "command.log"
+def figure(run, bench, corner, name):
+    log = Path(run) / "spec" / bench / corner / "command.log"
     if not log.is_file():
         sys.exit(f"datasheet_plots: {log} is missing")
     values = kit.values(log.read_text())
@@ -30,18 +29,11 @@ def figure(run, bench, folder, name):
     return values[name]
 
 
-def thresholds(run, corner):
-    folders = sorted(p.name for p in (Path(run) / "spec" / "threshold").glob(f"{corner}_sample_*"))
-    if not folders:
-        sys.exit(f"datasheet_plots: no threshold samples at {corner} in {run}")
-    return [figure(run, "threshold", f, "threshold_e") for f in folders]
-
-
 def threshold_plot(run, label, out):
     fig, ax = plt.subplots(figsize=SIZE)
     bins = [0.15 + 0.025 * i for i in range(29)]
     for corner in CORNERS:
-        values = thresholds(run, corner)
+        values = list(kit.sample_figures(run, "threshold", corner, "threshold_e").values())
         mean = sum(values) / len(values)
         sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
         ax.hist(values, bins=bins, histtype="step", linewidth=1.5, color=COLOURS[corner],
@@ -55,26 +47,14 @@ def threshold_plot(run, label, out):
     fig.savefig(out, dpi=100)
 
 
-def spectrum(path):
-    freq, density = [], []
-    for line in Path(path).read_text().split("\n"):
-        parts = line.split()
-        if len(parts) >= 2:
-            freq.append(float(parts[0]))
-            density.append(float(parts[1]))
-    if len(freq) < 10:
-        sys.exit(f"datasheet_plots: {path} has {len(freq)} points")
-    return freq, density
-
-
 def noise_plot(run, label, out):
     fig, ax = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         folder = Path(run) / "spec" / "noise" / corner
-        freq, density = spectrum(folder / "sampling_noise.txt")
+        freq, density = kit.spectrum(folder / "sampling_noise.txt")
         vo_per_e = figure(run, "noise", corner, "vo_mv_per_e") * 1e-3
         raw = [d / vo_per_e for d in density]
-        shaped = [r * 2 * abs(math.sin(math.pi * f * CDS_INTERVAL)) for r, f in zip(raw, freq)]
+        shaped = [r * 2 * abs(math.sin(math.pi * f * phases.CDS_INTERVAL)) for r, f in zip(raw, freq)]
         ax.loglog(freq, raw, color=COLOURS[corner], linewidth=0.8, linestyle=":")
         ax.loglog(freq, shaped, color=COLOURS[corner], linewidth=1.2,
                   label=f"{corner}, noise_e {figure(run, 'noise', corner, 'noise_e'):.3f} e- in all")
@@ -97,8 +77,11 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    threshold_plot(args.run, args.label, args.out / "datasheet_threshold.png")
-    noise_plot(args.run, args.label, args.out / "datasheet_noise.png")
+    try:
+        threshold_plot(args.run, args.label, args.out / "datasheet_threshold.png")
+        noise_plot(args.run, args.label, args.out / "datasheet_noise.png")
+    except RuntimeError as error:
+        sys.exit(f"datasheet_plots: {error}")
     if args.density:
         if not args.density.is_file():
             sys.exit(f"datasheet_plots: {args.density} is missing")

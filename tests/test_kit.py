@@ -74,3 +74,37 @@ def test_run_raises_on_simulator_error(tmp_path):
     deck = DIVIDER.format(extra="").replace("R2 b 0 1k", "X2 b 0 no_such_cell")
     with pytest.raises(RuntimeError, match="unknown subckt"):
         kit.run(deck, tmp_path, "error")
+
+
+def sample_folder(root, bench, name, text):
+    folder = root / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_sample_figures_in_sample_order(tmp_path):
+    sample_folder(tmp_path, "model", "tt_sample_10", "x = 3\nmodel_threshold_e = 0.61\n")
+    sample_folder(tmp_path, "model", "tt_sample_2", "model_threshold_e = 0.42\n")
+    sample_folder(tmp_path, "model", "ss_sample_1", "model_threshold_e = 0.9\n")
+    sample_folder(tmp_path, "model", "tt", "model_threshold_e = 0.5\n")
+    found = kit.sample_figures(tmp_path, "model", "tt", "model_threshold_e")
+    assert found == {2: 0.42, 10: 0.61}
+
+
+def test_sample_figures_refuse_a_missing_figure_or_run(tmp_path):
+    sample_folder(tmp_path, "model", "tt_sample_1", "model_threshold_e = 0.42\n")
+    sample_folder(tmp_path, "model", "tt_sample_2", "model: exited with 1\n")
+    with pytest.raises(RuntimeError):
+        kit.sample_figures(tmp_path, "model", "tt", "model_threshold_e")
+    with pytest.raises(RuntimeError):
+        kit.sample_figures(tmp_path, "model", "ff", "model_threshold_e")
+
+
+def test_spectrum_reads_two_columns_and_refuses_a_short_file(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("".join(f" {1e3 * 2 ** i:.8e}  {1e-6 / (i + 1):.8e} \n" for i in range(12)))
+    freq, value = kit.spectrum(path)
+    assert freq[1] == pytest.approx(2e3) and value[1] == pytest.approx(0.5e-6)
+    path.write_text(" 1.0e3 1.0e-6\n")
+    with pytest.raises(RuntimeError):
+        kit.spectrum(path)

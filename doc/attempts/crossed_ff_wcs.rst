@@ -53,7 +53,10 @@ ff_wcs  500 ns    +0.569  -0.165   -0.048  +0.033        0.385        0.389
 ff_wcs  450 ns    +0.569  -0.147   -0.061  +0.043        0.402        0.406
 ======  ========  ======  =======  ======  ============  ===========  ===========
 
-The column sink's and the quantizer's shares stay within 0.005 e- and are left out. The
+The column sink's and the quantizer's shares stay within 0.005 e- and are left out. These runs split
+the terms with the nominal CTIA gain of 10. The model now uses its measured gain (9.2 at
+tt), which moves a little of the FD leak's share into the summing node's and leaves their
+sum and the thresholds unchanged. The
 FD leak shrinks as expected, by 0.018 e- at ff_wcs, and the summing node's share grows by
 0.010 e- there, but the kick, with 50 ns less to settle, takes back 0.013 e-. ff_wcs
 gains 0.017 e- and reads 0.406 e-, 0.006 e- inside the limit.

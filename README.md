@@ -264,7 +264,8 @@ trip. Each figure comes from a block simulation at the corner, made by the model
 itself: the column and sampling configurations of the noise bench give the two gains, the
 read configuration with the pins at 5.9 mV and at zero gives the read gain, the threshold
 gain and the preamp's offset, a bisection of the latch behind the preamp's output
-impedance gives its trip, and the offset_terms decks give the four terms. The noise is
+impedance gives its trip, and the offset_terms decks give the four terms, with the
+column's drift referred to VO through the measured CTIA gain. The noise is
 the noise bench's estimate.
 
 The model bench then runs the threshold bench's transient without mismatch and prints
