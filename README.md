@@ -24,8 +24,8 @@ preamplifier (DDA) and a StrongARM latch.
 Every block is transistors. The CTIA and the CDS bank are drawn, and the sign-off
 configuration simulates their C-only extraction; the bias, the DDA, the latch and the
 output buffers are schematics with estimated wire loads. The extracted figures come from
-the `signoff run` of CI on a clean clone at revision bbe62f4, which ended SIGNOFF PASS for
-all three configurations. Sign-off labels such a mixed run "on the schematic", because
+the `signoff run` of CI on a clean clone at revision 4c51cdf, which ended SIGNOFF PASS for
+all three configurations with every figure equal to that of the CI run at bbe62f4. Sign-off labels such a mixed run "on the schematic", because
 three blocks are not drawn. The schematic figures come from `signoff sim
 signoff/drusk.toml threshold chain --schematic` at revision e0705eb, which differs from
 this one only in the threshold bench (eight search slots and slot 0 at 1.5 us) and the
@@ -87,13 +87,14 @@ The power run at tt drew 0.466 mW from VDDA, VDDD and the column together. The n
 estimate at ff is above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the input pair's
 flicker noise leads what is left.
 
-CPU time of each bench in the CI run on this 8-core machine, read from the run folders' file
-times with one thread an ngspice run: chain 9.3 min a corner, threshold 72 s a sample (60
-samples, 72 min), power 6.5 min, model 2.6 min and model_channel 1.4 min a corner, pd 2.4
-min, flow 58 s, loop 24 s, seq 10 s, noise 7 s and startup 5 s a corner. The faults took
-about 4 CPU-min (dda_pins_swapped reruns model_channel at three corners) and the analog
-configurations of the CTIA and the CDS bank about a minute. The whole `.ci/run`, build and
-unit tests included, took 24.0 minutes and 123 CPU-min, within the plan's 200 CPU-min.
+CPU time of each bench in the CI run at 4c51cdf on this 8-core machine, read from the run
+folders' file times with one thread an ngspice run: chain 8.4 min a corner, threshold 67 s
+a sample (60 samples, 67 min), power 6.7 min, model 2.3 min and model_channel 1.2 min a
+corner, pd 2.4 min, flow 57 s, loop 27 s, seq 11 s, noise 7 s and startup 5 s a corner.
+The faults took about 4 CPU-min (dda_pins_swapped reruns model_channel at three corners)
+and the analog configurations of the CTIA and the CDS bank about a minute. The whole
+`.ci/run`, build and unit tests included, took 23.1 minutes and 123 CPU-min, within the
+plan's 200 CPU-min.
 
 ## Commands
 

@@ -70,7 +70,8 @@ mismatch samples where the row says so. The corners are tt (1.2 V, 27 C), ss (1.
   signoff/drusk.toml BENCH --schematic` at revision e0705eb for the threshold and chain
   rows and at 58af068 for the others, whose blocks are those of this revision).
 - ext.: the CTIA and the CDS bank from their C-only extraction, the other blocks as
-  schematics (the `signoff run signoff/drusk.toml` of CI at revision bbe62f4).
+  schematics (the `signoff run signoff/drusk.toml` of CI at revision bbe62f4; the CI run
+  at 4c51cdf gave the same figures).
 - model: the channel model (`drusk/model.py`) from block simulations at the corner, in the
   same CI run. Its sigma is that of 20 model channels at tt (`make channels` at revision
   bbe62f4).
