@@ -5,6 +5,6 @@ DATASHEET_RUN ?= $(error set DATASHEET_RUN to the run that made build/signoff/dr
 
 .PHONY: datasheet-plots
 
-datasheet-plots:
+datasheet-plots: | $(VENV_READY)
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/drusk --label "$(DATASHEET_RUN)" \
 	  --density build/channels/density/density.png --out doc

@@ -4,5 +4,5 @@ DENSITY_CHANNELS ?= tests/cases/density_channels.csv
 
 .PHONY: density
 
-density:
+density: | $(VENV_READY)
 	$(PYTHON) scripts/density.py $(DENSITY_CHANNELS) --out build/density --plot

@@ -6,7 +6,7 @@ CHANNEL_SAMPLES ?= 20
 
 .PHONY: channels
 
-channels:
+channels: | $(VENV_READY)
 	rm -rf build/channels
 	$(SIGNOFF) sim signoff/drusk.toml model_channel --corner tt --samples $(CHANNEL_SAMPLES) \
 	  --out build/channels
