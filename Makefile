@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/drusk.toml
+BLOCKS := drusk_cds drusk_ctia drusk_dda drusk_latch drusk_bias
 
 # PYTHON ENVIRONMENT
 # Built under build/ on first use from the packages that the project imports. Benches that

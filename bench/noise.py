@@ -87,6 +87,7 @@ def sampling_deck(r_out, col_source, temp_c):
         f"Rvn vn 0 {r_vcm_noise:.6g}", "Evcm vcme 0 vn 0 1", f"Vvcm vcmd vcme {VCM}",
         f"Rvcm vcmd vcm {VCM_IMPEDANCE} noisy=0",
         "Xbias vdda 0 pd col nb pb lo drusk_bias",
+        "XCnb nb 0 cparasitic c=100f", "XCpb pb 0 cparasitic c=100f",   # bias routes
         # The sink's gate is held from the reset sample on, so the bias core's noise is the
         # same in both samples. An inductor gives the held gate its tracked level at DC only,
         # because a resistor lets the gate leakage (0.2 nA at ff) pull it away.
@@ -135,6 +136,8 @@ def read_deck(pins=THRESHOLD_PINS):
         "Xdda vdda 0 pd nb pb qp qn thp thn ap an drusk_dda",
         # the latch's input gates; its own noise comes from the latch decks
         "XCap ap 0 cparasitic c=10f", "XCan an 0 cparasitic c=10f",
+        "XCwp ap 0 cparasitic c=10f", "XCwn an 0 cparasitic c=10f",     # route to the latch
+        "XCnb nb 0 cparasitic c=100f", "XCpb pb 0 cparasitic c=100f",   # bias routes
         ".control",
         "op",
         "let ap_dc = v(ap)",

@@ -21,10 +21,12 @@ Xb2 vdda 0 0 col nb2 pb2 vdda drusk_bias
 Xload2 vdda 0 nb2 pb2 bias_load
 
 * BIAS LOADS
-* Gate area of the mirrors that the macro hangs on NB and PB.
+* Gate area of the mirrors that the macro hangs on NB and PB, and their routes.
 .subckt bias_load vdda vss nb pb
 XMn1 vss nb vss vss sg13_lv_nmos w=48u l=1u
 XMp1 vdda pb vdda vdda sg13_lv_pmos w=200u l=1u
+XCnb nb vss cparasitic c=100f
+XCpb pb vss cparasitic c=100f
 .ends
 
 .option method=gear reltol=1e-4

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Threshold of one channel sample, decided by the channel's own preamp and latch."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -71,8 +72,8 @@ def phase_spans():
     return spans
 
 
-def deck(vdd):
-    lines = channel.blocks("threshold", "threshold sample", generation_pwl())
+def deck(vdd, jot):
+    lines = channel.blocks("threshold", "threshold sample", generation_pwl(), jot=jot)
     lines += channel.phase_sources(phase_spans(), vdd)
 
     stop = phases.slot_start(SEARCH_FIRST_SLOT + SEARCH_STEPS, FIRST)
@@ -122,9 +123,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def sample(work, vdd):
+def sample(work, vdd, jot=ROOT / "bench/jot.spice"):
     """Trip, transfer and threshold of both halves from one transient."""
-    v = kit.values(kit.run(deck(vdd), work, "threshold"))
+    v = kit.values(kit.run(deck(vdd, jot), work, "threshold"))
     names = [f"{p}_{slot}" for slot, _, _ in READS for p in ("y", "q", "vr", "vs", "c")]
     names += [f"{p}_{step}" for step in range(SEARCH_STEPS) for p in ("sy", "sc")]
     missing = [n for n in names + ["col_reset"] if n not in v]
@@ -161,11 +162,14 @@ def sample(work, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jot", type=Path, default=ROOT / "bench/jot.spice", help="jot model to include")
+    args = parser.parse_args()
     work = Path(channel.env("threshold", "SIGNOFF_DIR"))
     seed = int(channel.env("threshold", "SIGNOFF_SEED") or 0)   # empty in a run without mismatch
     vdd = float(channel.env("threshold", "SIGNOFF_VDD"))
     try:
-        result = sample(work, vdd)
+        result = sample(work, vdd, args.jot.resolve())
     except (RuntimeError, measure.MeasureError) as error:
         sys.exit(f"threshold: {error}")
     halves = result["halves"]

@@ -20,34 +20,47 @@ def env(bench, name):
     return value
 
 
-def blocks(bench, title, generation="0"):
+def blocks(bench, title, generation="0", vdda_step=None, jot=ROOT / "bench/jot.spice"):
     """The five blocks, the jot and the bench's sources, ahead of the phase sources.
 
     The supply ramps up from zero, because the operating point of the whole channel at ss
-    fails to converge and its transient fallback is not repeatable.
+    fails to converge and its transient fallback is not repeatable. A vdda_step of (time,
+    volts) moves VDDA alone and puts the jot on a supply of its own, as on the sensor die.
     """
     cells = env(bench, "SIGNOFF_NETLIST")
-    return [f"* {title}",
-            f".include {env(bench, 'SIGNOFF_HEADER')}",
-            f".include {cells}",
-            *netlist.missing_includes(cells),
-            f".include {ROOT / 'bench/jot.spice'}",
-            f"Vdda sa 0 PWL(0 0 {RAMP:.6g} {{vdd}})", "Rdda sa vdda 2", "Cdda vdda 0 100p",
-            f"Vvcm vcmi 0 {VCM}", "Rvcm vcmi vcm 100",
-            f"Vthp thpi 0 {VCM + THRESHOLD_PINS / 2}", "Rthp thpi thp 1k",
-            f"Vthn thni 0 {VCM - THRESHOLD_PINS / 2}", "Rthn thni thn 1k",
-            "Vpd pd 0 0",
-            f"Vgen gen 0 {generation}",
-            "Xjot vdda 0 jrst jtx col gen jot",
-            "Cjrst jrst 0 1p", "Cjtx jtx 0 1p",            # one cluster's gate lines
-            "Xbias vdda 0 pd col nb pb rst drusk_bias",
-            "Xctia vdda 0 pd nb pb vcm col rst vo drusk_ctia",
-            "Xcds vdda 0 pd vcm vo qp qn sra ssa rda srb ssb rdb qrst drusk_cds",
-            "Xdda vdda 0 pd nb pb qp qn thp thn ap an drusk_dda",
-            "Xlatch vdda 0 pd latch ap an cmp drusk_latch",
-            "Ccmp cmp 0 5f",
-            # routes between the blocks, as in the top level
-            "XCvo vo 0 cparasitic c=50f", "XCqp qp 0 cparasitic c=30f", "XCqn qn 0 cparasitic c=30f"]
+    supply = f"PWL(0 0 {RAMP:.6g} {{vdd}})"
+    jot_supply = "vdda"
+    if vdda_step is not None:
+        time, step = vdda_step
+        supply = (f"PWL(0 0 {RAMP:.6g} {{vdd}} {time:.6g} {{vdd}} "
+                  f"{time + phases.EDGE:.6g} {{vdd + {step:.6g}}})")
+        jot_supply = "vpix"
+    lines = [f"* {title}",
+             f".include {env(bench, 'SIGNOFF_HEADER')}",
+             f".include {cells}",
+             *netlist.missing_includes(cells),
+             f".include {jot}",
+             f"Vdda sa 0 {supply}", "Rdda sa vdda 2", "Cdda vdda 0 100p"]
+    if jot_supply != "vdda":
+        lines += [f"Vpix spix 0 PWL(0 0 {RAMP:.6g} {{vdd}})", "Rpix spix vpix 2", "Cpix vpix 0 100p"]
+    return lines + [
+        f"Vvcm vcmi 0 {VCM}", "Rvcm vcmi vcm 100",
+        f"Vthp thpi 0 {VCM + THRESHOLD_PINS / 2}", "Rthp thpi thp 1k",
+        f"Vthn thni 0 {VCM - THRESHOLD_PINS / 2}", "Rthn thni thn 1k",
+        "Vpd pd 0 0",
+        f"Vgen gen 0 {generation}",
+        f"Xjot {jot_supply} 0 jrst jtx col gen jot",
+        "Cjrst jrst 0 1p", "Cjtx jtx 0 1p",            # one cluster's gate lines
+        "Xbias vdda 0 pd col nb pb rst drusk_bias",
+        "Xctia vdda 0 pd nb pb vcm col rst vo drusk_ctia",
+        "Xcds vdda 0 pd vcm vo qp qn sra ssa rda srb ssb rdb qrst drusk_cds",
+        "Xdda vdda 0 pd nb pb qp qn thp thn ap an drusk_dda",
+        "Xlatch vdda 0 pd latch ap an cmp drusk_latch",
+        "Ccmp cmp 0 5f",
+        # routes between the blocks, as in the top level
+        "XCvo vo 0 cparasitic c=50f", "XCqp qp 0 cparasitic c=30f", "XCqn qn 0 cparasitic c=30f",
+        "XCap ap 0 cparasitic c=10f", "XCan an 0 cparasitic c=10f",
+        "XCnb nb 0 cparasitic c=100f", "XCpb pb 0 cparasitic c=100f"]
 
 
 def phase_sources(spans, vdd):

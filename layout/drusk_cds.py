@@ -24,12 +24,14 @@ GAP_Y = 2.4        # MIM to MIM between rows of one capacitor
 GAP_MID = 4.8      # MIM to MIM between the CR and CS blocks of a column
 CHANNEL = 8.9      # MIM to MIM across a pair's channel
 CENTRE = 3.0       # MIM to MIM between the pairs
+# Plates: the Metal5 bottom plates are on the VO side (A), the top plates on the DDA side (B).
+TOP_PLATE, BOTTOM_PLATE = "B", "A"
 # Channel lines (Metal4) from the outer column's edge. The bottom-plate lines run outside, next
 # to the units, where each faces only bottom plates, and they keep the top-plate lines away from
 # the other capacitor's units: a top plate of CS coupled to CR's bottom plate, or the reverse,
 # changes what the floating CR holds when CS is sampled. The lines start clear of the top-plate
 # tabs.
-LINES = {"BR": 2.45, "AR": 3.45, "AS": 5.45, "BS": 6.45}
+LINES = {f"{BOTTOM_PLATE}R": 2.45, f"{TOP_PLATE}R": 3.45, f"{TOP_PLATE}S": 5.45, f"{BOTTOM_PLATE}S": 6.45}
 ISLAND = 1.21      # top-plate via from the unit's MIM edge, clear of its own bottom plate
 # Tab heights within a unit, as fractions of the unit: (bottom plate, top plate)
 TABS = {"outer": (0.25, 0.45), "inner": (0.6, 0.8)}
@@ -51,7 +53,7 @@ ROLES = [f"{phase}{tap}" for phase in PHASES for tap in ("T1", "B2", "T2")]
 # its buffer to its switches stays in its own half.
 TRACKS = ROLES + ["VSS", "QP", "VCM", "QN", "VSS_LOW", "VO", "QR", "VDDA"]
 SPACE_BELOW = {"VSS": 1.2, "QP": 1.2, "VCM": 1.2, "QN": 1.2}  # pitch to the next track, else TRACK_PITCH
-PLATES = ["AR", "BR", "BS", "AS"]  # plate tracks above the switch row, bottom up, CR's top plate apart from CS's
+PLATES = [f"{TOP_PLATE}R", f"{BOTTOM_PLATE}R", f"{BOTTOM_PLATE}S", f"{TOP_PLATE}S"]  # plate tracks above the switch row, bottom up, CR's top plate apart from CS's
 PLATE_PITCH = 0.7
 
 for one, other in (("XMrb", "XMsb"), ("XMra1", "XMsa1"), ("XMra2", "XMsa2"), ("XMdp", "XMdn")):
@@ -209,7 +211,7 @@ def unit_links(frame, column, row, letter):
     """Places one unit and wires its plates sideways to the channel's lines."""
     x0 = OUTER_X if column == "outer" else INNER_X
     y0 = ROW_Y[row]
-    top, bottom = frame.net(f"A{letter.upper()}"), frame.net(f"B{letter.upper()}")
+    top, bottom = frame.net(f"{TOP_PLATE}{letter.upper()}"), frame.net(f"{BOTTOM_PLATE}{letter.upper()}")
     left = frame.x(x0) if not frame.flip else snap(frame.x(x0) - UNIT)
     d.place(CELLS["cmim_unit"], left, y0)
     d.mark("Metal5", (left - 0.6, y0 - 0.6, left + UNIT + 0.6, y0 + UNIT + 0.6), bottom)
@@ -220,18 +222,18 @@ def unit_links(frame, column, row, letter):
     y_bottom, y_top = (snap(y0 + fraction * UNIT) for fraction in TABS[column])
 
     # bottom plate: a Metal5 strap from the plate's overhang to the line
-    x_line = snap(CHANNEL_X + LINES[f"B{letter.upper()}"])
+    x_line = snap(CHANNEL_X + LINES[f"{BOTTOM_PLATE}{letter.upper()}"])
     frame.box("Metal5", edge - sign * 0.3, y_bottom - 0.2, x_line + sign * 0.25, y_bottom + 0.2, bottom)
     frame.via("Metal4", x_line, y_bottom, bottom, below="v", above=None)
 
     # top plate: a TopMetal1 tab out of the plate, a via to a Metal5 island, and on to the line
     x_island = snap(edge + sign * ISLAND)
-    x_line = snap(CHANNEL_X + LINES[f"A{letter.upper()}"])
+    x_line = snap(CHANNEL_X + LINES[f"{TOP_PLATE}{letter.upper()}"])
     frame.box("TopMetal1", edge - sign * (INSET + 1.0), y_top - 0.82, x_island + sign * 0.82, y_top + 0.82, top)
     frame.via("Metal5", x_island, y_top, top, below="s", above=None)
     frame.box("Metal5", x_island, y_top - 0.2, x_line + (0.25 if x_line > x_island else -0.25), y_top + 0.2, top)
     frame.via("Metal4", x_line, y_top, top, below="v", above=None)
-    return [(f"B{letter.upper()}", y_bottom), (f"A{letter.upper()}", y_top)]
+    return [(f"{BOTTOM_PLATE}{letter.upper()}", y_bottom), (f"{TOP_PLATE}{letter.upper()}", y_top)]
 
 
 def pair_array(frame):

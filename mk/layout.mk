@@ -1,9 +1,8 @@
 # LAYOUTS
 # The kit's PCells are drawn by KLayout into build/layout, then placed and wired by gdstk.
 KLAYOUT ?= klayout
-BLOCKS := drusk_cds drusk_ctia drusk_dda drusk_latch drusk_bias
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png area
 
 all: layout
 
@@ -23,3 +22,7 @@ layout-png: layout
 	for block in $(BLOCKS); do \
 	  $(KLAYOUT) -zz -r layout/png.py -rd gds=build/layout/$$block.gds -rd out=doc/layout_$${block#drusk_}.png || exit 1; \
 	done
+
+# Area, MIM and gate area of the drawn blocks, and the channels that a chip's MIM allows
+area: layout
+	$(PYTHON) scripts/area.py build/layout

@@ -26,11 +26,14 @@ XCdouti DOUTI VSS cparasitic c=20f
 XCvalidi VALIDI VSS cparasitic c=20f
 
 * BLOCK ROUTES
-* Estimated wires between the drawn CTIA and CDS bank and the DDA; each block's own wiring
-* comes from its extraction.
+* Estimated wires between the drawn blocks; each block's own wiring comes from its extraction.
 XCvo VO VSS cparasitic c=50f                  ; CTIA output to the CDS bank
 XCqp QP VSS cparasitic c=30f                  ; CDS bank to the DDA gates
 XCqn QN VSS cparasitic c=30f
+XCap AP VSS cparasitic c=10f                  ; DDA outputs to the latch
+XCan AN VSS cparasitic c=10f
+XCnb NB VSS cparasitic c=100f                 ; bias lines to the CTIA, DDA and column sink
+XCpb PB VSS cparasitic c=100f
 
 * PHASE ROUTES
 * Estimated wire loads from the sequencer across the macro to the analog blocks.

@@ -20,14 +20,17 @@ XMrn QN QR VCM VSS sg13_lv_nmos w=1u l=0.13u
 
 * CAPACITORS
 * Four 750 fF units a capacitor, so the layout can interleave them with the other pair.
-XCr1 AR BR cap_cmim w=22.36u l=22.36u mm_ok=1           ; CR 3 pF, kT/C 37 uV against 3.6 mV/e- at VO
-XCr2 AR BR cap_cmim w=22.36u l=22.36u mm_ok=1
-XCr3 AR BR cap_cmim w=22.36u l=22.36u mm_ok=1
-XCr4 AR BR cap_cmim w=22.36u l=22.36u mm_ok=1
-XCs1 AS BS cap_cmim w=22.36u l=22.36u mm_ok=1           ; CS 3 pF, k = 3/(3 + 0.75) with the DDA gate
-XCs2 AS BS cap_cmim w=22.36u l=22.36u mm_ok=1
-XCs3 AS BS cap_cmim w=22.36u l=22.36u mm_ok=1
-XCs4 AS BS cap_cmim w=22.36u l=22.36u mm_ok=1
+* The top plates face the DDA (BR, BS). The Metal5 bottom plates, with their 29 fF to VSS,
+* sit on the VO side, which is driven while sampling and shorted during the read, so their
+* parasitics cancel between QP and QN.
+XCr1 BR AR cap_cmim w=22.36u l=22.36u mm_ok=1           ; CR 3 pF, kT/C 37 uV against 3.6 mV/e- at VO
+XCr2 BR AR cap_cmim w=22.36u l=22.36u mm_ok=1
+XCr3 BR AR cap_cmim w=22.36u l=22.36u mm_ok=1
+XCr4 BR AR cap_cmim w=22.36u l=22.36u mm_ok=1
+XCs1 BS AS cap_cmim w=22.36u l=22.36u mm_ok=1           ; CS 3 pF, k = 3/(3 + 0.75) with the DDA gate
+XCs2 BS AS cap_cmim w=22.36u l=22.36u mm_ok=1
+XCs3 BS AS cap_cmim w=22.36u l=22.36u mm_ok=1
+XCs4 BS AS cap_cmim w=22.36u l=22.36u mm_ok=1
 
 * PHASE BUFFERS
 * The VCM side opens two inverters ahead of the VO side (bottom-plate sampling), so the

@@ -61,8 +61,4 @@ XCn AN S cap_cmim w=8u l=8u mm_ok=1
 XMzp AP PDX VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; outputs and load gates to VSS
 XMzn AN PDX VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMzb VB PDX VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* WIRE LOAD
-XCwp AP VSS cparasitic c=10f                             ; estimated route to the latch
-XCwn AN VSS cparasitic c=10f
 .ends
