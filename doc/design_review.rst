@@ -3,8 +3,10 @@ Design review
 
 The plan was broken by hand calculation before any circuit existed, and a second reading
 added two cases (A1, A2). The first cut was then read with its waveforms (C1 to C9), and the
-repairs were reviewed by hand before they were made (D1 to D5). Each row names the case that failed, how bad it was, what the design
-does about it, and the bench or run that shows it. "Open" means the fix is in the design but
+repairs were reviewed by hand before they were made (D1 to D5). After the specification was
+met, the channel was read as one macro of an array (E1 to E6), and the plan of the next steps
+was read against the kit's MIM rules and the flow (F1 to F5). Each row names the case that
+failed, how bad it was, what the design does about it, and the bench or run that shows it. "Open" means the fix is in the design but
 the covering figure does not meet its target yet; the pending list carries it.
 
 .. list-table::
@@ -190,3 +192,74 @@ the covering figure does not meet its target yet; the pending list carries it.
        threshold without mismatch, each with the specification's limit.
      - signoff/drusk_ctia.toml and signoff/drusk_cds.toml; the layout fault
        layout_dummy_cf is caught by the CTIA's LVS.
+   * - E1
+     - The MIM per channel limits an array to about 14 channels under the kit's recommended
+       174,800 um2 of MIM per chip (rule MIM.gR).
+     - risks the product in an array
+     - The datasheet gives the area and MIM area of every drawn block from its GDS, dummies
+       included, and the channels per chip that follow. No MIM was added.
+     - ``make area`` (``scripts/area.py``), datasheet section "Array figures".
+   * - E2
+     - The threshold spread had no budget by source, and a first split put 99% of its variance
+       in the DDA.
+     - blocks a cut of the CDS capacitors, risks threshold_sigma at ff
+     - Split by block and by DDA device group on the extracted channel, 20 fixed seeds a
+       group with mismatch off outside it.
+     - ``make spread`` (``scripts/spread.py``), ``doc/notes/threshold-spread.rst``.
+   * - E3
+     - The sequencer's routed block is 102.75 um square for 140 cells.
+     - risks the macro's area
+     - Open. The flow is rerun with small margins on Metal1 to Metal3 when the macro is
+       assembled.
+     - macro assembly (not built yet).
+   * - E4
+     - The CDS bank's Metal5 bottom plates sat on the DDA side (BR, BS), where their 29 fF to
+       VSS divides the read and adds a first-read term.
+     - risks threshold_mean at ss
+     - Plates turned over: the bottom plates are on the VO side (AR, AS), the top plates on the
+       DDA side. No shield is drawn.
+     - ``signoff/drusk_cds.toml`` row; k_cds before and after in
+       ``doc/notes/cds-plates.rst``.
+   * - E5
+     - Nothing gave the charge that a macro draws from VCM, THP and THN in a slot, so a shared
+       buffer could not be sized.
+     - risks the product in an array
+     - The array bench prints the charge a slot from each reference, and the threshold shift
+       for a VDDA step in the CDS interval with the jot on a supply of its own.
+     - array bench at tt, ss and ff, datasheet section "Array figures".
+   * - E6
+     - The drawn CTIA holds about 7% gate.
+     - risks the macro's area
+     - Open. The CTIA is redrawn compact at its new sizes with the low-power CTIA.
+     - ``make area`` prints the gate share of every block.
+   * - F1
+     - Nothing can go under the MIM arrays: the flow routes on Metal2 to Metal5 and the blocks
+       run plate lines on Metal4.
+     - blocks the area budget
+     - Open. The macro is assembled side by side, and the sequencer is routed on Metal1 to
+       Metal3 with its own grid.
+     - macro assembly (not built yet).
+   * - F2
+     - The MIM budget of 8,000 um2 left out the dummies.
+     - blocks the budget as stated
+     - MIM is counted from the GDS with the dummies; the per-channel target waits for the
+       spread split.
+     - ``make area``; ``doc/notes/threshold-spread.rst``.
+   * - F3
+     - A shield under the CDS arrays would load the DDA-side plates, and no threshold row
+       would see it.
+     - risks threshold_mean at ss
+     - As E4. Any shield is drawn inside the bank, so that its own row sees it.
+     - ``signoff/drusk_cds.toml`` row.
+   * - F4
+     - LVS of the macro cannot match the sequencer netlist of the power and pd benches.
+     - blocks the macro's LVS
+     - Open. One kit-cell view is written from the flow's final netlist.
+     - macro assembly (not built yet).
+   * - F5
+     - The 27 us chain on an extracted macro would break the CPU budget.
+     - blocks the CI time aim
+     - The chain keeps the sequencer in co-simulation. The drawn blocks are simulated from a
+       reduced copy of their extraction, with parallel fingers and resistor strips merged,
+       which costs what the schematic did.
+     - README CPU table; ``doc/notes/reduced-extraction.rst``.

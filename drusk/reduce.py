@@ -8,7 +8,10 @@ which multiplies the device evaluations of a timepoint. The reduction keeps the 
   becomes one rppd of the chain's drawn length. Its two contact heads stand for all of the
   chain's, so the merged resistor is lower by RZ / w for each inner head (heads() gives it);
 - a capacitor on an inner node of a chain moves to the chain's ends, split by the node's
-  place along the chain, and capacitors between the same two nodes are summed.
+  place along the chain, and capacitors between the same two nodes are summed;
+- a coupling under SMALL between two nets that are not ground becomes a capacitor of the same
+  value from each net to ground, so every net keeps its total capacitance. Hundreds of such
+  couplings fill the matrix and cost more than half of a timepoint.
 """
 import re
 from collections import OrderedDict
@@ -19,6 +22,8 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 RPPD_RZ = 35e-6                  # ohm m
 RPPD_RSH = 260.0                 # ohm/sq at the typical corner
 RPPD_DW = 0.006e-6               # weff = w + dw
+SMALL = 0.1e-15                  # couplings below this go to ground
+GROUND = "VSS"
 
 
 def heads(strips, w, length):
@@ -177,11 +182,27 @@ def ends(node, position):
     return [(first, 1.0 - fraction), (last, fraction)]
 
 
+def ground_small(capacitors, ground=GROUND, small=SMALL):
+    """Couplings under small between two nets other than ground as capacitors to ground."""
+    summed = OrderedDict()
+    for a, b, value in capacitors:
+        pairs = [(a, b)]
+        if value < small and ground not in (a, b):
+            pairs = [(a, ground), (b, ground)]
+        for pair in pairs:
+            key = tuple(sorted(pair))
+            summed[key] = summed.get(key, 0.0) + value
+    return [(a, b, value) for (a, b), value in summed.items()]
+
+
 def reduce(text):
     head, ports, devices, capacitors, other, tail = parse(text)
+    if GROUND not in ports:
+        raise ReduceError(f"the block has no {GROUND} port")
     before = sum(value for _, _, value in capacitors)
     devices = merge_fingers(devices)
     devices, capacitors, removed = merge_chains(devices, capacitors, ports)
+    capacitors = ground_small(capacitors)
     other = [line for line in other if not (line.split()[0].lower().startswith("rfloat")
                                              and line.split()[1] in removed)]
     lines = head[:-1] + ["* reduced by drusk/reduce.py from the extraction above", head[-1]]

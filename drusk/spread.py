@@ -51,8 +51,10 @@ def device_line(line):
 def keep(text, block, group):
     """The netlist text of one block with mm_ok=0 on every device that is not in the group.
 
-    group is a block name (its every device), a DDA group, or "jot".
+    group is a block name (its every device), a DDA group or "jot", or several of them
+    joined by "+".
     """
+    members = set(group.split("+"))
     out, subckt, kept = [], None, 0
     for line in text.split("\n"):
         words = line.split()
@@ -63,12 +65,7 @@ def keep(text, block, group):
             out.append(line)
             continue
         model, nodes = parsed
-        if group == block:
-            inside = True
-        elif group in DDA_GROUPS and block == "drusk_dda":
-            inside = dda_group(model, nodes) == group
-        else:
-            inside = False
+        inside = block in members or (block == "drusk_dda" and dda_group(model, nodes) in members)
         if inside:
             kept += 1
             out.append(line)

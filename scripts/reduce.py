@@ -21,7 +21,7 @@ def main():
             sys.exit(f"reduce: {path}: {error}")
         (args.out / path.name).write_text(text)
         devices = sum(1 for line in text.split("\n") if line.startswith("X"))
-        print(f"{path.stem}: {devices} devices, {after * 1e15:.1f} of {before * 1e15:.1f} fF kept")
+        print(f"{path.stem}: {devices} devices, {after * 1e15:.1f} fF of capacitance ({before * 1e15:.1f} fF extracted)")
 
 
 if __name__ == "__main__":

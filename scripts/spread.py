@@ -54,7 +54,7 @@ def main():
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--cores", type=int, default=4)
     args = parser.parse_args()
-    unknown = [g for g in args.groups if g not in GROUPS]
+    unknown = [g for g in args.groups if not set(g.split("+")) <= set(GROUPS)]
     if unknown:
         sys.exit(f"spread: unknown groups {unknown}; known: {GROUPS}")
 

@@ -91,3 +91,18 @@ def test_inner_heads_share():
     # 40 strips of 13.25 um at 0.5 um: 78 inner heads of 70 ohm against about 278 kOhm
     assert reduce.heads(40, 0.5e-6, 530e-6) == pytest.approx(0.0197, abs=5e-4)
     assert reduce.heads(1, 0.5e-6, 530e-6) == 0.0
+
+
+def test_small_couplings_go_to_ground():
+    caps = reduce.ground_small([("a", "b", 0.05e-15), ("a", "VSS", 1e-15), ("a", "c", 0.2e-15),
+                                ("b", "VSS", 0.5e-15)])
+    found = {tuple(sorted((a, b))): value for a, b, value in caps}
+    assert found[("VSS", "a")] == pytest.approx(1.05e-15)
+    assert found[("VSS", "b")] == pytest.approx(0.55e-15)
+    assert found[("a", "c")] == pytest.approx(0.2e-15)       # above the limit, kept
+    assert ("a", "b") not in found
+
+
+def test_block_without_ground_fails():
+    with pytest.raises(reduce.ReduceError):
+        reduce.reduce(NETLIST.replace(".subckt block A B S VSS", ".subckt block A B S GND"))

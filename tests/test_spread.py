@@ -56,3 +56,10 @@ def test_sigma():
     assert spread.sigma([1.0, 3.0]) == pytest.approx(2 ** 0.5)
     with pytest.raises(spread.SpreadError):
         spread.sigma([1.0])
+
+
+def test_joined_groups():
+    text, kept = spread.keep(DDA, "drusk_dda", "signal_pair+threshold_pair+drusk_latch")
+    assert kept == 2
+    text, kept = spread.keep(DDA, "drusk_dda", "drusk_latch+drusk_dda")
+    assert kept == 8

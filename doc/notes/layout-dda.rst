@@ -6,19 +6,41 @@ draws the kit's PCells once into ``build/layout/drusk_dda_devices.gds``, and gds
 wires them into ``build/layout/drusk_dda.gds``. Sizes, lengths and finger counts are read from
 ``spice/drusk_dda.spice``, and every finger is w / ng wide at the schematic's length
 (``doc/notes/layout-finger-width.rst``). The preamplifier's offset is most of the threshold
-spread of the channel, so every matched group is drawn common-centroid with dummies at the
-ends of its rows. The cell is 155.2 um wide and 70.9 um tall (11,000 um2).
+spread of the channel, so every matched group is drawn common-centroid with dummies at its
+ends, and the two halves of the amplifier are wired so that each net has the same capacitance
+as its twin.
+
+=====================  ==========================================
+Figure                 Value
+=====================  ==========================================
+size                   95.0 x 61.1 um
+area                   5,804 um2 (first cut 11,002 um2)
+gate area, live        1,716 um2
+gate area, drawn       2,273 um2 (557 um2 of it in dummies)
+rppd body              530 um2
+MIM                    128 um2 (two 8 x 8 um, over the resistors)
+=====================  ==========================================
 
 .. image:: ../layout_dda.png
 
-Arrangement
------------
+Floor plan
+----------
 
-From the bottom, the cell holds two rows of NMOS loads around a shared channel, the replica and
-the power-down clamps, the common-mode devices, one row of PMOS devices in an NWell with its
-VDDA tie on top, and the sense resistors with the two MIM capacitors above them. Between each
-two rows a channel of Metal3 tracks carries the nets, and Metal4 risers join a net's tracks
-from channel to channel. VSS and VDDA run up the left edge on Metal4.
+From the bottom, the cell holds:
+
+- the load array, six rows of one stack unit each (replica, p, n, n, p, replica), four VSS
+  rails and three shared VB bars;
+- the CM band, a cross quad of the four common-mode devices with the power-down NMOS and the
+  output clamps at its ends;
+- the PMOS band in one NWell: the signal pair with its tail (lower row) and the threshold pair
+  with its tail and the two cascodes (upper row), a VDDA tie below and above;
+- the sense resistors in a column to the right of the CM and PMOS bands, with XCp and XCn
+  over their lower left corner and partly over the PMOS band.
+
+There are no routing channels. Every net runs on Metal3 tracks that lie over the devices
+themselves: a source or drain stripe rises on a via stack to its track where the track crosses
+it, and a gate bar drops on Metal2 at one gate to its track. Metal4 risers join a net's tracks
+from row to row. VSS and VDDA run up the left edge on Metal4.
 
 Matched groups
 --------------
@@ -28,43 +50,83 @@ Group                  Drawing
 =====================  ====================================================================
 XMsp, XMsn             two PCells of 18 fingers, ABBAABBA and BAABBAAB in two-finger units
                        on TS, one on either side of the tail XMts
-XMtp, XMtn             two PCells of 10 fingers, ABBA and BAAB on TT, outside the signal pair
-XMlp1-3, XMln1-3       two rows of one PCell each, the two stacks in the order p n and n p
-XMkp1-2, XMkn1-2       XMkp2, XMkn2, XMkn1 in one PCell and XMkp1 beside it (A B B A)
-XRp, XRn               interleaved strips, 40 segments of 13.25 um each
-XCp, XCn               side by side, mirrored about the axis between AP and AN
+XMtp, XMtn             two PCells of 10 fingers, ABBA and BAAB on TT, either side of XMtt
+XMlp1-3, XMln1-3       one stack unit a row, rows p, n, n, p between the two replica rows
+XMkp1-2, XMkn1-2       cross quad: XMkp2, XMkn2 below, XMkn1, XMkp1 above
+XRp, XRn               interleaved strips, 16 segments of 33.125 um each, a dummy at each end
+XCp, XCn               side by side, mirrored about the axis between the AP and AN strips
 =====================  ====================================================================
 
-- Each load PCell holds one unit of each stack, S L U T U L S with S on VSS, so the three
-  devices of a stack share diffusion and one gate line. The upper row is the lower one with
-  the stacks swapped, so the two rows form a cross quad of stack units, and it is set 3 um to
-  the right so that the stubs of the two rows never meet in their shared channel. The replica
-  is two more units of the same kind in the row above.
-- Every matched PCell ends in a dummy finger at each end. A dummy sits on the row's end
-  stripe, and its gate is strapped to that stripe on Metal1, so it has one net on source,
-  drain and gate and LVS drops it: VSS in the load rows, TS and TT in the pairs, KP1 in the
-  common-mode row.
-- The pairs' gates are contacted below their channel, the first input on the first bar level
-  and leaving left, the second one level lower and leaving right, alike in all four PCells.
+- A load unit is S L U T U L S on VSS, two fingers of each device of a stack sharing
+  diffusion and one gate line, with a dummy finger at each end. The replica rows are the same
+  PCell, so they also stand as the dummy rows of the p and n units. Two rows 0.62 um apart
+  share one VB bar, and a VB track over each bar gives the rows' edge tracks the same
+  neighbour.
+- Every matched PCell ends in a dummy finger at each end, its gate strapped to the end stripe
+  so that LVS drops it: VSS in the load rows and the lower CM row, TS and TT in the pairs, KP1
+  and KN1 in the upper CM row.
+- The four CM cells are copies of one two-finger PCell, not mirror images. Magic books the
+  diffusion under a dummy by the dummy's orientation, and a mirrored pair gave KP1 and KN1
+  junction areas 0.5 um2 apart in the extraction.
+- Each PMOS row is its own mirror image with A and B exchanged. The first input's gate bar is
+  on level 0 in the a half and on level 1 in the b half, the second input's the other way, and
+  each bar drops to its track at the mirror image of the other's place.
 - The resistor array has a dummy strip at each end, shorted on Metal1. XRp takes the odd
-  strips and XRn the even ones, each chain folding on Metal2 lanes at alternate ends. At each
-  end one chain uses the inner lane and the other the outer lane, the other way round at the
-  far end, so both see the same links. Both chains start at the left end (AP and AN next to
-  each other) and meet at S at the right end. The kit's rppd PCell leaves pSD and EXTBlock
-  notches between strips at a 0.9 um pitch, so one pSD and one EXTBlock cover the array.
-- XCp and XCn stand over the left end of the resistor array with their bottom plates (S)
-  abutting. Each top plate leaves through a TopMetal1 tab to an island 2 um from the axis,
-  and its riser runs down on Metal4 past the resistor terminal to the three channels, so
-  AP and AN have the same wiring on the same layers. Their bottom plate reaches S's riser
-  at the far end of the array on Metal5.
+  strips and XRn the even ones, each chain folding on Metal2 lanes at alternate ends, inner
+  and outer lanes swapped between the chains at each end. One pSD and one EXTBlock box cover
+  the array, because the kit's PCells leave notches between strips at a 0.9 um pitch.
+- XCp and XCn have their bottom plates (S) abutting. Each top plate leaves through a TopMetal1
+  tab to an island and runs down on Metal4 to its resistor terminal and its CM-band track.
 
-The channels are ordered so that AP and AN, QP and QN, and THP and THN each lie between tracks
-that are still while the preamplifier works. In the channel under the PMOS row AP and AN lie on
-either side of the VSS track, each next to its own cascode source (XP or XN).
+The tracks of a pair (QP and QN, XP and XN, THP and THN, AP and AN, KP1 and KN1) lie next to
+each other with like nets outside them, for example TS, XN, QP, QN, XP, TS over the signal
+pair and TT, AP, XN, THP, THN, XP, AN, TT over the threshold pair. Both tracks of a pair are
+drawn over the same span, so they cross the same stripes and gates.
 
-Note that the sense resistors are 40 segments in series in the extraction, each with its
-own two contact ends (about 70 ohm each in the model), so each resistor simulates about 2%
-above the schematic's single device. LVS merges the segments and compares the summed length.
+Systematic offset
+-----------------
+
+In the threshold bench without mismatch the latch behind the first cut tripped at -1.48 mV of
+AP - AN at tt (-1.32 mV at ss, -1.28 mV at ff) against 0 mV behind the schematic, although
+the DDA's DC outputs matched. We reran the bench's deck at tt on edited copies of that
+extraction:
+
+======================================================  ================
+Extraction of the first cut                             latch_trip_mv
+======================================================  ================
+as extracted                                            -1.48
+wire capacitors removed                                 -2.47
+wire capacitors and resistor segments replaced by one   -2.42
+device each
+wire capacitors and the 14 dummy devices removed        0.00
+======================================================  ================
+
+Of the 14 dummies, only one sat on a node without a twin. XMkp2, XMkn2 and XMkn1 stood in one
+PCell and XMkp1 beside it, with the row's dummy on KP1, and Magic booked 10.1 um2 of diffusion
+and 52.6 um of perimeter on that dummy while KN1 was a single shared stripe. KP1 also carried
+32 fF of wiring against almost none on KN1. We take this to be the cause: the CM devices of
+the two halves then answer the latch's kick at the strobe differently. The first cut's heavy
+wiring on AP and AN (91 fF each) only diluted it. The cross quad of copies now gives KP1 and
+KN1 the same devices and junction areas, and the tracks give them the same wiring.
+
+Coupling of each net to all other nets, from ``signoff extract signoff/drusk_dda.toml
+drusk_dda`` (capacitors by net name, resistor nodes counted as one net):
+
+==========  ==================  ==================
+Pair        first cut (fF)      now (fF)
+==========  ==================  ==================
+QP / QN     53.5 / 57.8         54.87 / 54.82
+AP / AN     90.6 / 92.1         44.69 / 44.92
+XP / XN     47.2 / 49.9         50.22 / 50.15
+KP1 / KN1   32.2 / 0.4          24.15 / 23.97
+LP1 / LN1   25.7 / 24.1         10.61 / 10.58
+LP2 / LN2   20.9 / 19.9         14.83 / 14.79
+THP / THN   49.7 / 51.9         47.20 / 47.17
+==========  ==================  ==================
+
+Every pair now agrees within 0.8%. The largest single differences left are 0.4 to 0.5 fF,
+to quiet nets only: AP sees more of PDX and VB from the clamps beside XMzp, AN more of the
+resistor's inner nodes, and KP1 more of S.
 
 Ports
 -----
@@ -73,65 +135,51 @@ Ports
 Port                      Layer   Place
 ========================  ======  ==========================================
 VSS, VDDA                 Metal4  straps at the left edge
-QP, QN, THP, THN, PB, PD  Metal3  left end of their tracks, under the PMOS row
-AP, AN                    Metal3  left end of their tracks, under the PMOS row
+QP, QN, PB, PD            Metal3  left end of their tracks over the signal pair
+THP, THN, AP, AN          Metal3  left end of their tracks over the threshold pair
 NB                        Metal3  left edge, unconnected as in the schematic
 ========================  ======  ==========================================
 
 Checks
 ------
 
-Building takes about 4 CPU-s, and ``signoff extract signoff/drusk_dda.toml drusk_dda`` about
-3 s. The extraction lists every finger at the schematic's width: 36 PMOS fingers of 9.75 by
-1 um and 20 of 9.75 by 2 um (the pairs with their dummies), 40 NMOS fingers of 2.5 by 10 um,
-six of 3.5 by 10 um, and the 8 um units of the tails and XMrs.
+Building takes about 6 CPU-s, and ``signoff extract`` about 3 s. The extraction holds 34
+resistor segments (82 in the first cut). Each segment has its own two contact ends, so each
+resistor still simulates slightly above the schematic's single device. LVS merges the segments
+and compares the summed length.
 
 Failures on the way
 -------------------
 
-- The first dummies had their gates on the well's supply (VDDA, or VSS in the common-mode row)
-  and source and drain on the end stripe's net. LVS kept them as extra devices on TS, TT and
-  KP1. Each dummy gate is now strapped to its own outer stripe, and LVS drops the dummies.
-- The rppd PCells at a 0.9 um pitch abut in SalBlock but leave 0.04 um notches in pSD and
-  EXTBlock (pSD.b, EXTB.b, 405 errors). One box of each now covers the array.
-- The first track order put QN beside THP in the channel under the PMOS row (14.3 fF), AP
-  beside AN there (36.9 fF), and AN beside VB in the channel above the replica (AN 83.9 fF
-  in all, AP 79.6 fF). The threshold bench then read 0.476 e- at tt against 0.492 e- on the
-  schematic, with the latch's trip at -2.47 mV of AP - AN against 0 mV. With the present
-  order AP and AN carry 90.7 and 92.2 fF, couple 4.0 fF to each other, and QP and QN carry
-  53.5 and 57.8 fF.
+- The via pads on the tracks are 0.29 um tall and the tracks were 0.28 um, which left
+  0.005 um notches between two pads (M3.b). The tracks are now 0.3 um wide.
+- PMOS cells 0.6 um apart leave their pSD boxes 0.24 um apart (pSD.b). A pSD box now fills
+  each such gap between the two cells' own boxes.
+- The first dummies had their gates on the well's supply and LVS kept them as extra devices.
+  Each dummy gate is strapped to its own outer stripe.
 
 Results
 -------
 
-Operating point with the bias and latch schematics, pins at VCM (scratch deck on the
-extracted DDA against its schematic):
-
-=====================  ==========  ==========  ==========
-Figure                 tt          ss          ff
-=====================  ==========  ==========  ==========
-supply, schematic      16.809 uA   11.856 uA   25.641 uA
-supply, extracted      16.809 uA   11.856 uA   25.642 uA
-AP and AN, schematic   379.70 mV   379.08 mV   405.84 mV
-AP and AN, extracted   379.70 mV   379.08 mV   405.86 mV
-gain, schematic        31.24       27.86       26.99
-gain, extracted        31.79       28.33       27.38
-=====================  ==========  ==========  ==========
-
-The gain is 1.5 to 1.8% higher in the extraction, because of the resistors' 80 contact ends.
-
 Threshold bench without mismatch, extracted DDA with the other blocks as schematics
-(``signoff run signoff/drusk_dda.toml``):
+(``signoff run signoff/drusk_dda.toml -j 2``), against the first cut and against the
+schematic (``signoff sim signoff/drusk_dda.toml threshold --corner C --schematic``):
 
-=====================  =======  =======  =======
-Figure                 tt       ss       ff
-=====================  =======  =======  =======
-threshold_e (e-)       0.4804   0.4906   0.4535
-latch_trip_mv          -1.48    -1.32    -1.28
-k_cds                  0.7811   0.8111   0.7202
-schematic threshold_e  0.492
-schematic k_cds        0.7866
-=====================  =======  =======  =======
+=========================  =======  =======  =======
+Figure                     tt       ss       ff
+=========================  =======  =======  =======
+threshold_e, first cut     0.4804   0.4906   0.4535
+latch_trip_mv, first cut   -1.48    -1.32    -1.28
+threshold_e, drawn         0.4913   0.5019   0.4691
+latch_trip_mv, drawn       -0.49    -0.44    -0.42
+k_cds, drawn               0.7765   0.8073   0.7130
+threshold_e, schematic     0.4920   0.5066   0.4621
+latch_trip_mv, schematic   0.00     0.43     -0.42
+k_cds, schematic           0.7866   0.8174   0.7232
+=========================  =======  =======  =======
 
-The trip of the latch behind the drawn DDA still sits 1.3 to 1.5 mV of AP - AN from that
-behind the schematic, with no DC offset at the DDA's output.
+The drawn threshold is within 0.007 e- of the schematic's at every corner. The bench bisects
+the trip in steps that end near 1 mV of AP - AN, so a trip within 0.5 mV of zero reads as
+0 or as about 0.45 mV either side. The tt deck rerun with its search range cut to a tenth puts the drawn
+trip between -0.10 and 0 mV. k_cds stays 1.3% under the schematic's, from the 55 fF that
+the wiring adds to each CDS read node.

@@ -48,6 +48,10 @@ def deck(vdd):
                     f"meas tran q_{pin} integ i_{pin} from={t0:.6g} to={t1:.6g}",
                     f"meas tran qa_{pin} integ a_{pin} from={t0:.6g} to={t1:.6g}",
                     f"meas tran ip_{pin} max a_{pin} from={t0:.6g} to={t1:.6g}"]
+        for cycle in range(phases.SLOT_CYCLES):
+            start = t0 + cycle * phases.CYCLE
+            control.append(f"meas tran qc_{pin}_{cycle} integ i_{pin} from={start:.6g} "
+                           f"to={start + phases.CYCLE:.6g}")
     for slot in (QUIET, SCALE, STEPPED):
         t_r, t_s = sample_times(slot)
         control += [f"meas tran vr_{slot} find v(vo) at={t_r:.6g}",
@@ -59,6 +63,7 @@ def deck(vdd):
 def figures(log):
     v = kit.values(log)
     names = [f"{p}_{pin}" for pin in PINS for p in ("q", "qa", "ip")]
+    names += [f"qc_{pin}_{c}" for pin in PINS for c in range(phases.SLOT_CYCLES)]
     names += [f"{p}_{slot}" for slot in (QUIET, SCALE, STEPPED) for p in ("vr", "vs")]
     missing = [n for n in names if n not in v]
     if missing:
@@ -75,6 +80,11 @@ def figures(log):
         out[f"q_{pin}_fc"] = v[f"q_{pin}"] * 1e15
         out[f"qabs_{pin}_fc"] = v[f"qa_{pin}"] * 1e15
         out[f"ipeak_{pin}_ua"] = v[f"ip_{pin}"] * 1e6
+        # the largest charge of one clock cycle, which a shared buffer must deliver in it
+        cycles = [v[f"qc_{pin}_{c}"] for c in range(phases.SLOT_CYCLES)]
+        largest = max(range(phases.SLOT_CYCLES), key=lambda c: abs(cycles[c]))
+        out[f"qcycle_{pin}_fc"] = cycles[largest] * 1e15
+        out[f"qcycle_{pin}_at"] = largest
     return out
 
 

@@ -101,21 +101,26 @@ plan's 200 CPU-min.
 | Command | What it does |
 |---|---|
 | `make chain` | runs the whole channel at tt on the 0, 1, 2 e- pattern and prints the bits and figures |
-| `make test` | builds the tables and the sequencer views, then runs the unit tests (`.ci/run` calls it) |
+| `make test` | builds the tables, the sequencer views, the layouts and their extractions, then runs the unit tests (`.ci/run` calls it) |
 | `make signoff` | runs `signoff run signoff/drusk.toml`, every row at every corner |
 | `make tables` | sweeps sg13_lv into the gm/ID tables under `build/tables/` |
 | `make seq` | compiles the sequencer for co-simulation and synthesises it to kit cells |
-| `make layout` | draws `drusk_ctia` and `drusk_cds` with the kit's PCells and gdstk into `build/layout/` |
-| `make layout-png` | remakes the layout pictures `doc/layout_ctia.png` and `doc/layout_cds.png` |
+| `make layout` | draws the five analog blocks with the kit's PCells and gdstk into `build/layout/` |
+| `make extract` | extracts every drawn block with `signoff extract` and writes the reduced copies that the channel's benches simulate into `build/reduced/` |
+| `make area` | prints the area, MIM area and gate area of each drawn block and the channels that a chip's MIM allows |
+| `make layout-png` | remakes the layout pictures `doc/layout_*.png` |
 | `make flow` | takes the sequencer through the kit's stock OpenROAD flow into `build/flow/` and prints its slack and violations |
 | `make channels` | runs the model at 20 mismatch samples at tt and fits the bit density of each channel (about 25 CPU-min) |
+| `make spread` | runs the threshold bench on the extracted channel with mismatch in one device group at a time (`SPREAD_GROUPS`, `SPREAD_CORNERS`, `SPREAD_SAMPLES`) and writes `build/spread/spread.csv` |
 | `make density` | fits the bit density of the 20 thresholds in `tests/cases/density_channels.csv` |
 | `make datasheet-plots` | remakes the datasheet curves from `build/signoff/drusk` and `make channels` (`DATASHEET_RUN` names the run) |
 
 The project needs the `signoff` command, ngspice 45 with OSDI, Icarus Verilog, Yosys
 with `read_slang`, KLayout with its Python module, OpenROAD-flow-scripts under
-`$FLOW_HOME`, Python 3 with gdstk, numpy and matplotlib, and the IHP SG13G2 kit under
-`$PDK_ROOT`. Sign-off is
+`$FLOW_HOME`, Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT`. On first use
+the Makefile builds its own Python environment in `build/venv` with the packages that the
+project imports (pytest, gdstk, numpy, matplotlib), so `make chain` and `make test` work on a
+fresh machine, and benches that signoff starts from make find it first on the PATH. Sign-off is
 `signoff run signoff/drusk.toml`, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which `.ci/run` prints.
