@@ -7,27 +7,29 @@
 * SUPPLIES
 * Each supply pin sees 2 ohm and 100 pF of the chip's decoupling.
 * The jot's pixel supply is the bench's own; the column current that the macro sinks is
-* charged to the macro at its supply voltage.
-Vdda sa 0 {vdd}
+* charged to the macro at its supply voltage. The supplies ramp up from zero, because the
+* operating point of the macro with every block extracted fails to converge (gmin and source
+* stepping both fail at tt).
+Vdda sa 0 PWL(0 0 100n {vdd})
 Rdda sa vdda 2
 Cdda vdda 0 100p
-Vddd sd 0 {vdd}
+Vddd sd 0 PWL(0 0 100n {vdd})
 Rddd sd vddd 2
 Cddd vddd 0 100p
-Vpix vpix 0 {vdd}
+Vpix vpix 0 PWL(0 0 100n {vdd})
 
 * CLOCK
 * A kit inverter on its own supply drives CLK over 100 fF of route, as the chip's clock
 * tree would. With a 50 ohm source on the pin, most runs stopped with "timestep too small"
 * on a falling clock edge, where the clock-gate AND2 starts to switch.
 Vclk cki 0 PULSE({vdd} 0 25n 1n 1n 24n 50n)
-Vclks sclk 0 {vdd}
+Vclks sclk 0 PWL(0 0 100n {vdd})
 Xclk clk cki sclk 0 sg13g2_inv_1
 Cclk clk 0 100f
 
 * POWER-DOWN AND REFERENCES
-* PD falls before the first rising clock edge, so the wake-up starts at once.
-Vpd pdi 0 PWL(0 {vdd} 10n {vdd} 11n 0)
+* PD falls between two rising clock edges once the supplies are up.
+Vpd pdi 0 PWL(0 0 100n {vdd} 210n {vdd} 211n 0)
 Rpd pdi pd 200
 Vvcm vcmi 0 0.40
 Rvcm vcmi vcm 100
@@ -58,7 +60,7 @@ save i(vdda) i(vddd) i(vcol) v(valid) v(sa)
 * steps. A truncation tolerance of 25 (7 by default) takes about a third of the steps off
 * each clock edge, while the Newton tolerance stays at reltol.
 option trtol=25
-tran 5n 3.7u
+tran 5n 3.9u
 
 * WINDOW
 * Slots start on a rising clock edge (25 ns + k x 50 ns), and VALID rises just after the
@@ -74,7 +76,7 @@ let tend = time[length(time) - 1]
 meas tran idda avg i(vdda) from=$&t1 to=$&t2
 meas tran iddd avg i(vddd) from=$&t1 to=$&t2
 meas tran icol avg i(vcol) from=$&t1 to=$&t2
-let vsupply = v(sa)[0]
+let vsupply = v(sa)[length(time) - 1]
 let analog_uw = -1e6 * vsupply * idda
 let digital_uw = -1e6 * vsupply * iddd
 let column_uw = 1e6 * vsupply * abs(icol)

@@ -43,7 +43,8 @@ meas tran tset2 when dev2=0.0005 cross=last
 let start_pd_us = (tset1 - 1u) * 1e6
 let start_ramp_us = (tset2 - 10u) * 1e6
 print final1 final2 start_pd_us start_ramp_us
-* A bias resting near zero current settles too, on nothing: it gets no start-up figure.
+* A bias resting near zero current settles too, on nothing. It has not started within the
+* run, so its start-up time is at least the 15 us that the run gives it after the release.
 let started = 0
 if final1 > 1u
   if final2 > 1u
@@ -52,9 +53,10 @@ if final1 > 1u
 end
 if started eq 1
   let start_us = max(start_pd_us, start_ramp_us)
-  print start_us
 else
   echo bias did not start: column sink below 1 uA at the end of the run
+  let start_us = 15
 end
+print start_us
 .endc
 .end

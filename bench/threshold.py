@@ -158,7 +158,8 @@ def sample(work, vdd, jot=ROOT / "bench/jot.spice"):
         gain_vo.append(slope)
         zero.append(signal_low - q_low * slope)
     return {"trip": trip, "k_cds": sum(k_cds) / 2, "vo_per_e": sum(gain_vo) / 2,
-            "offset_vo": sum(zero) / 2, "col_reset": v["col_reset"], "halves": halves}
+            "offset_vo": sum(zero) / 2, "col_reset": v["col_reset"], "halves": halves,
+            "retries": int(v.get("timestep_retries", 0))}
 
 
 def main():
@@ -185,6 +186,7 @@ def main():
     print(f"split_e = {halves['a'] - halves['b']:.4f}")
     print(f"half = {0 if chosen == 'a' else 1}")
     print(f"threshold_e = {halves[chosen]:.4f}")
+    print(f"timestep_retries = {result['retries']}")
 
 
 if __name__ == "__main__":

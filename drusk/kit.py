@@ -52,8 +52,35 @@ def values(log):
     return found
 
 
-def run(deck_text, folder, name="run"):
-    """Run one deck in batch mode; raise on a simulator error, a failed measure or an abort."""
+TIMESTEP = re.compile(r"timestep too small", re.I)
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.M | re.I)
+
+
+def finer(deck_text):
+    """The deck with the maximum step of every tran line halved."""
+    def halve(match):
+        return f"{match.group(1)}{number(match.group(2)) / 2:.6g}{match.group(3)}"
+    text, count = TRAN.subn(halve, deck_text)
+    if count == 0:
+        raise RuntimeError("the deck has no tran line with a maximum step")
+    return text
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)", text, re.I)
+    if match is None:
+        raise RuntimeError(f"not a number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
+
+
+def run(deck_text, folder, name="run", retry=True):
+    """Run one deck in batch mode; raise on a simulator error, a failed measure or an abort.
+
+    A transient that stops with "timestep too small" is run once more with half the maximum
+    step, and the log of that run starts with timestep_retries = 1. The stop depends on the
+    step history at a latch strobe, not on the circuit (doc/notes/timestep-retry.rst).
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -64,6 +91,9 @@ def run(deck_text, folder, name="run"):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = failures(log)
+    if (result.returncode != 0 or bad) and retry and TIMESTEP.search(log):
+        log = run(finer(deck_text), folder, f"{name}_finer", retry=False)
+        return f"timestep_retries = 1\n{log}"
     if result.returncode != 0 or bad:
         reason = bad[0] if bad else f"exit code {result.returncode}"
         raise RuntimeError(f"ngspice failed in {deck}: {reason} (see {name}.log)")

@@ -12,6 +12,8 @@ which multiplies the device evaluations of a timepoint. The reduction keeps the 
 - a coupling under SMALL between two nets that are not ground becomes a capacitor of the same
   value from each net to ground, so every net keeps its total capacitance. Hundreds of such
   couplings fill the matrix and cost more than half of a timepoint.
+A merged device that matches exactly one device of the schematic in model, nets and size
+takes that device's name, so benches can probe it in either view.
 """
 import re
 from collections import OrderedDict
@@ -195,7 +197,61 @@ def ground_small(capacitors, ground=GROUND, small=SMALL):
     return [(a, b, value) for (a, b), value in summed.items()]
 
 
-def reduce(text):
+def schematic_devices(text, block):
+    """Devices of one .subckt of a schematic, with the sizes that a match compares."""
+    found, inside = [], False
+    for line in text.split("\n"):
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == block.lower()
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0][0] in "Xx":
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            found.append({"name": words[0], "nodes": plain[:-1], "model": plain[-1], "values": values})
+    return found
+
+
+def signature(device):
+    """What identifies a device across views: model, nets (drain and source unordered), l and
+    the total width, or the capacitor's or resistor's size."""
+    nodes = [node.lower() for node in device["nodes"]]
+    values = device["values"]
+    if device["model"] in MOS:
+        width = number(values["w"]) * int(values.get("m", "1"))
+        return (device["model"], nodes[1], tuple(sorted((nodes[0], nodes[2]))), nodes[3],
+                round(number(values["l"]) * 1e9), round(width * 1e9, -1))
+    if device["model"] == "rppd":
+        return (device["model"], tuple(sorted(nodes[:2])), round(number(values["l"]) * 1e9, -1))
+    return (device["model"], tuple(nodes), values.get("w"), values.get("l"))
+
+
+def rename(devices, schematic):
+    """Gives each device the name of the one schematic device with its signature."""
+    by_signature = {}
+    for device in schematic:
+        try:
+            by_signature.setdefault(signature(device), []).append(device["name"])
+        except (KeyError, ReduceError, ValueError):
+            continue
+    counts = {}
+    for device in devices:
+        key = signature(device)
+        counts[key] = counts.get(key, 0) + 1
+    for device in devices:
+        key = signature(device)
+        names = by_signature.get(key, [])
+        if len(names) == 1 and counts[key] == 1:
+            device["name"] = names[0]
+    return devices
+
+
+def reduce(text, schematic=None):
     head, ports, devices, capacitors, other, tail = parse(text)
     if GROUND not in ports:
         raise ReduceError(f"the block has no {GROUND} port")
@@ -203,6 +259,8 @@ def reduce(text):
     devices = merge_fingers(devices)
     devices, capacitors, removed = merge_chains(devices, capacitors, ports)
     capacitors = ground_small(capacitors)
+    if schematic is not None:
+        devices = rename(devices, schematic_devices(schematic, head[-1].split()[1]))
     other = [line for line in other if not (line.split()[0].lower().startswith("rfloat")
                                              and line.split()[1] in removed)]
     lines = head[:-1] + ["* reduced by drusk/reduce.py from the extraction above", head[-1]]

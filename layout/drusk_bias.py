@@ -358,11 +358,17 @@ def rise(x, y, net):
     ch_d[net].land(x, "Metal4")
 
 
+# A net that only one device terminal touches gets no wire.
+TERMINALS = {}
+for device in DEVICES.values():
+    for node in device["nodes"]:
+        TERMINALS[node] = TERMINALS.get(node, 0) + 1
+
 for name, (mos, spec) in row2.items():
     for index, net in enumerate(mos.nets):
         if net == "VSS":
             d.vwire("Metal1", mos.stripe_x(index), Y_RAIL2[1], mos.bottom + 0.1, "VSS", width=0.16)
-        else:
+        elif TERMINALS.get(net, 0) > 1:
             rise(*sd_via(d, mos, index, "top"), net)
     level = 1 if spec["w"] < 0.5 else 0
     for order, net in enumerate(dict.fromkeys(mos.gate_nets)):

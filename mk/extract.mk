@@ -8,6 +8,6 @@ all: extract
 
 extract: build/reduced/drusk_ctia.spice
 
-build/reduced/drusk_ctia.spice: $(BLOCKS:%=build/layout/%.gds) drusk/reduce.py scripts/reduce.py | $(VENV_READY)
+build/reduced/drusk_ctia.spice: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=spice/%.spice) drusk/reduce.py scripts/reduce.py | $(VENV_READY)
 	for block in $(BLOCKS); do $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; done
-	$(PYTHON) scripts/reduce.py $(BLOCKS:%=build/extracted/%.spice) --out build/reduced
+	$(PYTHON) scripts/reduce.py $(BLOCKS:%=build/extracted/%.spice) --out build/reduced --schematics spice

@@ -12,11 +12,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlists", nargs="+", type=Path)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--schematics", type=Path, help="folder of the blocks' schematics, for device names")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     for path in args.netlists:
         try:
-            text, before, after = reduce.reduce(path.read_text())
+            schematic = None
+            if args.schematics is not None:
+                schematic = (args.schematics / path.name).read_text()
+            text, before, after = reduce.reduce(path.read_text(), schematic)
         except (OSError, reduce.ReduceError) as error:
             sys.exit(f"reduce: {path}: {error}")
         (args.out / path.name).write_text(text)

@@ -108,3 +108,16 @@ def test_spectrum_reads_two_columns_and_refuses_a_short_file(tmp_path):
     path.write_text(" 1.0e3 1.0e-6\n")
     with pytest.raises(RuntimeError):
         kit.spectrum(path)
+
+
+def test_finer_halves_the_maximum_step():
+    deck = "* title\n.control\ntran 1n 14u 0 4n\nmeas tran x find v(a) at=1u\n  tran 1n 2u 0 2n\n.endc\n"
+    text = kit.finer(deck)
+    assert "tran 1n 14u 0 2e-09\n" in text
+    assert "tran 1n 2u 0 1e-09\n" in text
+    assert "meas tran x find v(a) at=1u" in text
+
+
+def test_finer_needs_a_maximum_step():
+    with pytest.raises(RuntimeError):
+        kit.finer("* title\ntran 1n 14u\n")

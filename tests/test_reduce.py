@@ -106,3 +106,19 @@ def test_small_couplings_go_to_ground():
 def test_block_without_ground_fails():
     with pytest.raises(reduce.ReduceError):
         reduce.reduce(NETLIST.replace(".subckt block A B S VSS", ".subckt block A B S GND"))
+
+
+SCHEMATIC = """.subckt block A B S VSS
+XMa A g m VSS sg13_lv_nmos w=2u l=0.5u ng=2     ; the two merged fingers
+XMb A g m VSS sg13_lv_nmos w=1u l=1u
+XR A S VSS rppd w=0.5u l=40u
+.ends
+"""
+
+
+def test_merged_devices_take_schematic_names():
+    text, _, _ = reduce.reduce(NETLIST, SCHEMATIC)
+    names = {d[0] for d in devices(text)}
+    assert {"XMa", "XMb", "XR"} <= names
+    line = next(d for d in devices(text) if d[0] == "XMa")
+    assert "w=2u" in line and "l=0.5u" in line

@@ -32,11 +32,12 @@ capacitance. The reduction:
 - merges a chain of rppd strips whose inner nodes touch nothing but the chain and
   capacitors into one rppd of the chain's drawn length;
 - moves each capacitor on an inner node of a chain to the chain's two ends, split by the
-  node's place along the chain, and sums capacitors between the same two nodes.
+  node's place along the chain, and sums capacitors between the same two nodes;
+- turns each coupling under 0.1 fF between two nets other than VSS into a capacitor of the
+  same value from each net to VSS, so every net keeps its total capacitance.
 
-Every capacitor is kept except those between two inner nodes of one chain (6.6 of 979 fF in
-the DDA, 2.6 of 187 fF in the bias). The merged devices draw one mismatch value each, as the
-schematic's devices do.
+Every capacitor is kept except those between two inner nodes of one chain (2.6 of 187 fF in
+the bias). The merged devices draw one mismatch value each, as the schematic's devices do.
 
 The merged resistor keeps one pair of contact heads (about 70 ohm each at 0.5 um width) where
 the chain had one pair a strip, so it is lower than the drawn chain. signoff refuses a merged
@@ -64,9 +65,25 @@ both (reduced)         108       -1.48            0.4938          40
 
 The trip moves by one step of the bench's bisection (1 mV at the preamp output, about
 0.017 e-): the decision at -1.98 mV falls on the other side, so the trip lies near -2.0 mV
-in both netlists. Merging the fingers moves the reads by +0.006 e- at an equal trip. With
-every block reduced, a threshold run at tt without mismatch took 141 CPU-s and a mismatch
-sample 165 CPU-s.
+in both netlists. Merging the fingers moves the reads by +0.006 e- at an equal trip.
+
+With every block drawn and reduced this far, a threshold run at tt without mismatch still took
+141 CPU-s and a mismatch sample 165 CPU-s, and the chain about 23 minutes a corner. The five
+netlists held 1,578 capacitors, 668 of them couplings under 0.1 fF between signal nets. With
+those moved to ground, the first 3 us of the threshold deck took 17.1 CPU-s against 42.6,
+and with every coupling moved to ground 18.3 CPU-s, so the small couplings had cost more
+than half of each timepoint by filling the matrix. The whole deck at tt (revision 511acc2,
+DDA of its first cut):
+
+======================================  ======  ===============  ==============
+Netlist                                 CPU-s   latch_trip (mV)  threshold (e-)
+======================================  ======  ===============  ==============
+reduced, every coupling kept            141     -1.456           0.5118
+reduced, couplings under 0.1 fF to VSS  74.5    -1.456           0.5085
+======================================  ======  ===============  ==============
+
+VS - VR at no charge moves by 17 uV (0.005 e-) and the threshold by -0.003 e-, inside the
+bench's resolution, so the reduction keeps the limit of 0.1 fF.
 
 Each drawn block's own configuration (``signoff/drusk_*.toml``) still simulates Magic's
 netlist, so every block's own row is judged on the tool's extraction.

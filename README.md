@@ -165,27 +165,38 @@ sweeps from the kit (`build/tables/gmid_{tt,ss,ff}.csv`) and the delay tables of
 
 ## Layout
 
-`drusk_ctia` and `drusk_cds` are drawn by `make layout` (`layout/`), from the kit's PCells
-placed one at a time and wires drawn by the scripts, with every size read from the
-schematic and every finger at the schematic's width. Each has a configuration of kind
-analog (`signoff/drusk_ctia.toml`, `signoff/drusk_cds.toml`) that runs the kit's DRC, LVS
-against the schematic and one row on that block alone: the reset-mode phase margin for the
-CTIA and the nominal threshold for the CDS bank. `signoff/drusk.toml` names both layouts, so
-every bench of the channel simulates their C-only extraction. The other blocks are
-schematics with estimated wire loads, and the routes between blocks are estimated in
-`spice/drusk.spice`.
+Every analog block is drawn by `make layout` (`layout/`), from the kit's PCells placed one at
+a time and wires drawn by the scripts, with every size read from the schematic and every
+finger at the schematic's width. Each block has a configuration of kind analog
+(`signoff/drusk_*.toml`) that runs the kit's DRC, LVS against the schematic and one row on
+that block alone, simulated from Magic's C-only extraction: the reset-mode phase margin for
+the CTIA, the nominal threshold for the CDS bank, the DDA and the latch, and the start-up for
+the bias. `signoff/drusk.toml` names every layout, and its benches simulate a reduced copy
+of each extraction (`make extract`, `doc/notes/reduced-extraction.rst`): parallel fingers
+and series resistor strips merged, and couplings under 0.1 fF moved to ground, which halves
+the cost of a timepoint and moves the threshold at tt by 0.003 e-. Only the routes between
+the blocks are still estimated, in `spice/drusk.spice`.
 
-| Block | Size | Arrangement |
-|---|---|---|
-| `drusk_ctia` | 101.0 x 134.6 um | Cf at the centre of a 6 x 3 array of 50 fF units, Cin above and below it, inner dummies, and the 22 units that hold VP as the ring; input pair, folding sinks and mirror interdigitated with shared sources |
-| `drusk_cds` | 127.0 x 151.5 um | pair A in the left half and pair B as its mirror image, CR and CS of each pair as a cross quad of two-unit blocks, a ring of dummies; sample switches interdigitated |
+| Block | Size (um) | Area (um2) | MIM (um2) | Gate (um2) | Arrangement |
+|---|---|---|---|---|---|
+| `drusk_ctia` | 100.8 x 133.9 | 13,490 | 1,332 | 960 | Cf at the centre of a 6 x 3 array of 50 fF units, Cin above and below it, inner dummies, and the 22 units that hold VP as the ring; input pair, folding sinks and mirror interdigitated with shared sources |
+| `drusk_cds` | 127.0 x 151.5 | 19,252 | 10,290 | 15 | pair A in the left half and pair B as its mirror image, CR and CS of each pair as a cross quad of two-unit blocks, a ring of dummies; top plates on the DDA side (`doc/notes/cds-plates.rst`) |
+| `drusk_dda` | 95.0 x 61.1 | 5,804 | 128 | 2,273 | signal and threshold pairs common-centroid in two-finger units, loads as a cross quad of stack units, common-mode devices as a cross quad, interleaved sense resistors of 16 strips each, end dummies on every matched row (`doc/notes/layout-dda.rst`) |
+| `drusk_latch` | 19.3 x 34.5 | 665 | 0 | 78 | the core an exact mirror image about its centre line, so it trips within the bench's 0.5 mV resolution (`doc/notes/layout-latch.rst`) |
+| `drusk_bias` | 48.6 x 31.2 | 1,519 | 676 | 82 | PMOS and NMOS mirror units interdigitated with dummies, XM1 between the halves of XM2, resistor strips with end dummies under the hold capacitor (`doc/notes/layout-bias.rst`) |
+| sum | | 40,730 | 12,426 | 3,408 | |
 
-The two pairs sit side by side as mirror images rather than interleaved. Interleaved, they
-saw unequal parasitics and their thresholds split by 0.066 e- (`doc/notes/layout-cds-split.rst`).
-Together the two drawn blocks take about 32,700 um2, well above the 110 um square that the
-plan gave the whole macro.
+The figures come from `make area`, which reads the GDS (dummies included, gate area as
+GatPoly over Activ). The sum passes the 40,000 um2 that the plan gives the whole macro
+before the sequencer and the output buffers are placed. The MIM allows 14 channels under
+the kit's recommended 174,800 um2 of MIM on a chip (rule MIM.gR).
+
+The two CDS pairs sit side by side as mirror images rather than interleaved. Interleaved,
+they saw unequal parasitics and their thresholds split by 0.066 e-
+(`doc/notes/layout-cds-split.rst`).
 
 ![drusk_ctia](doc/layout_ctia.png) ![drusk_cds](doc/layout_cds.png)
+![drusk_dda](doc/layout_dda.png) ![drusk_latch](doc/layout_latch.png) ![drusk_bias](doc/layout_bias.png)
 
 ## Timing
 
