@@ -33,7 +33,7 @@ Vthp thpi 0 {0.40 + thr/2}
 Rthp thpi thp 1k
 Vthn thni 0 {0.40 - thr/2}
 Rthn thni thn 1k
-.param thr=5.9m
+.param thr=5.56m
 
 * JOT
 * GEN counts generated electrons (1 V each). Jot k of pattern 0, 1, 2 gets its electrons

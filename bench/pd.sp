@@ -17,9 +17,9 @@ Vpd pdi 0 {vdd}
 Rpd pdi pd 200
 Vvcm vcmi 0 0.40
 Rvcm vcmi vcm 100
-Vthp thpi 0 0.40295
+Vthp thpi 0 0.40278
 Rthp thpi thp 1k
-Vthn thni 0 0.39705
+Vthn thni 0 0.39722
 Rthn thni thn 1k
 
 * column held near its reset level by the jot array

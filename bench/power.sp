@@ -33,9 +33,9 @@ Vpd pdi 0 PWL(0 0 100n {vdd} 210n {vdd} 211n 0)
 Rpd pdi pd 200
 Vvcm vcmi 0 0.40
 Rvcm vcmi vcm 100
-Vthp thpi 0 0.40295
+Vthp thpi 0 0.40278
 Rthp thpi thp 1k
-Vthn thni 0 0.39705
+Vthn thni 0 0.39722
 Rthn thni thn 1k
 
 * JOT

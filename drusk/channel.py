@@ -8,7 +8,7 @@ from drusk import netlist, phases
 ROOT = Path(__file__).resolve().parents[1]
 
 VCM = 0.40
-THRESHOLD_PINS = 5.9e-3          # THP - THN, set once at tt
+THRESHOLD_PINS = 5.56e-3         # THP - THN, set once at tt
 RAMP = 0.5e-6                    # supply ramp from zero
 FIRST = 1.0e-6                   # start of slot 0; the bias settles before the judged slots
 

@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from drusk import kit, phases  # noqa: E402
+from drusk.channel import THRESHOLD_PINS  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
@@ -41,7 +42,7 @@ def threshold_plot(run, label, out):
     ax.axvspan(0.4, 0.6, color="0.9", zorder=0)
     ax.set_xlabel("threshold (e-)")
     ax.set_ylabel("samples")
-    ax.set_title(f"Threshold over mismatch, pins at 5.9 mV\n{label}", fontsize=9)
+    ax.set_title(f"Threshold over mismatch, pins at {THRESHOLD_PINS * 1e3:.2f} mV\n{label}", fontsize=9)
     ax.legend(fontsize=7, loc="upper left")
     fig.tight_layout()
     fig.savefig(out, dpi=100)

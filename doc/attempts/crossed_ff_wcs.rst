@@ -82,9 +82,16 @@ search read -0.45 mV at the preamp output, within the latch's memory, which is w
 
 State
 -----
-With the drawn CTIA and CDS bank and the pins at 5.9 mV, ff_wcs reads 0.393 e- without
+With the drawn CTIA and CDS bank and the pins at 5.9 mV, ff_wcs read 0.393 e- without
 mismatch (0.389 e- in the baseline of attempt 3). A CDS interval of 450 ns lifts it to
 0.406 e- but puts ss at 0.612 e-, above the specification's 0.6 e-, because the CTIA
 recovers from the JTX kick with a time constant of about 45 ns there. That timing was only
 tried on the bench-driven phases and is not in the product, whose RTL and chain bench keep
 SR 0-6, JTX 8 and SS 9-16. The row stays listed in `signoff/pending` under crossed_ff_wcs.
+
+With every block drawn, the CDS plates turned over and the pins at 5.56 mV (set at tt for
+0.500 e-), ff_wcs reads 0.397 e- without mismatch (`signoff sim crossed.toml threshold
+--corner ff_wcs --samples 0`, with `crossed.toml` a scratch copy of `signoff/drusk.toml` at
+the revision that sets those pins, plus the ff_wcs corner). k_cds is 0.760 there and
+offset_vo_mv 0.607. This is a new measurement of the same design choice, not a fourth
+attempt.

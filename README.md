@@ -133,7 +133,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 | VSS | ground | common ground and substrate |
 | COL | analog in | column line; the macro sinks the column bias current (5 uA at tt) from it |
 | VCM | analog in | 0.40 V reference; source impedance at most 100 ohm, noise at most 5 nV/rtHz from 1 kHz to 100 MHz |
-| THP, THN | analog in | threshold pins, centred on VCM; THP - THN = 5.9 mV sets 0.5 e- at tt |
+| THP, THN | analog in | threshold pins, centred on VCM; THP - THN = 5.56 mV sets 0.5 e- at tt |
 | CLK | digital in | 20 MHz clock, 20 cycles per jot |
 | PD | digital in | power-down, active high, asynchronous; it also resets the sequencer |
 | JRST, JTX | digital out | jot reset and transfer gate timing, 1.2 V CMOS from VDDD, both high in power-down. Each drives up to 1 pF (one cluster's gate lines) with 10 to 90% edges of at most 2.3 ns at ss |
@@ -258,6 +258,7 @@ Benches without rows, run by `signoff sim signoff/drusk.toml BENCH --corner C`:
 | Bench | What it runs | Figures |
 |---|---|---|
 | offset_terms | three slots without charge, with and without the JTX pulse | the terms of VS - VR at no charge (`doc/notes/offset-balance.rst`) |
+| array | five slots of the channel with the jot on a supply of its own, VDDA stepped by 10 mV between the R and S samples of slot 4 | charge a slot from VCM, THP and THN (net, absolute, the largest of one cycle and its cycle, peak current), supply_e_per_mv |
 | jot_gain | the jot model with and without a transfer of 10 e- | fd_uv_per_e, fd_leak_fa |
 | latch_memory | the latch behind drusk_dda, strobed every 1 us, trip after a 0 and after a 1 | trip_after0_mv, trip_after1_mv, memory_mv |
 | latch_offset | the latch alone, offset by bisection | latch_offset_mv |

@@ -104,6 +104,64 @@ specification. The jot's floating-diffusion leakage sets that figure, three atte
 not lift it without moving ss above 0.6 e-, and the row stands open
 (`doc/attempts/crossed_ff_wcs.rst`).
 
+## Array figures
+
+drusk is placed once per jot cluster, and every macro of an array strobes in lockstep on the
+same VCM, THP, THN and supplies. The figures below give what one macro asks of them.
+
+### Area and MIM
+
+From `make area` on the drawn blocks (GDS, dummies included):
+
+| Block | Size (um) | Area (um2) | MIM (um2) | Gate (um2) |
+|---|---|---|---|---|
+| `drusk_ctia` | 100.8 x 133.9 | 13,490 | 1,332 | 960 |
+| `drusk_cds` | 127.0 x 151.5 | 19,252 | 10,290 | 15 |
+| `drusk_dda` | 95.0 x 61.1 | 5,804 | 128 | 2,273 |
+| `drusk_latch` | 19.3 x 34.5 | 665 | 0 | 78 |
+| `drusk_bias` | 48.6 x 31.2 | 1,519 | 676 | 82 |
+| sum of the blocks | | 40,730 | 12,426 | 3,408 |
+
+The sequencer's routed block (102.75 um square today) and the output buffers are not
+included. The kit's DRC deck recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR),
+so the MIM of one channel allows 14 channels a chip. Nine tenths of it is the CDS bank.
+
+### References
+
+The array bench (`signoff sim signoff/drusk.toml array --corner tt,ss,ff`, revision REV)
+runs five slots of the channel with all blocks drawn, the supply ramp and the bench's source
+impedances, and integrates the current that one macro draws from each reference over slot 2,
+which samples an empty jot while the previous empty jot is read.
+
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| VCM, net charge a slot | -7.4 | -8.6 | -5.7 | fC |
+| VCM, largest charge in one cycle (cycle 9, SS closes) | +406 | +679 | +157 | fC |
+| VCM, peak current | 0.30 | 0.20 | 0.35 | mA |
+| THP, THN, charge moved a slot (absolute) | 12, 13 | 6, 7 | 36, 40 | fC |
+| THP, THN, largest charge in one cycle (cycle 18, the strobe) | -1.2, -1.3 | -0.2, -0.2 | -9.2, -10.0 | fC |
+| THP, THN, peak current | 1.4, 1.5 | 0.8, 0.9 | 2.1, 2.2 | uA |
+
+Positive charge flows into the macro. On VCM, the pulse comes when SS closes at cycle 9: CS
+connects to VO while the CTIA still recovers from the JTX kick, so the VCM-side plate draws
+charge and returns it over the next three cycles, well before the S sample ends at cycle 16.
+Through the 100 ohm of the port limit it dips VCM by 20 to 35 mV, and every bench runs with
+that dip. A buffer shared by N macros in lockstep must keep the same dip, so its output
+impedance must stay below 100/N ohm up to about 20 MHz, or the shared line needs at least
+N x 23 pF of decoupling (0.68 pC in 30 mV). Over a slot each macro returns only 6 to 9 fC
+to VCM (under 10 nA). On THP and THN the threshold pair kicks back at the strobe, equally on
+both pins to within 15%, so a shared pair of pins needs at most 1 kOhm/N, and the difference
+THP - THN must settle within the 900 ns between strobes.
+
+### Supply steps
+
+The same bench steps VDDA by 10 mV at cycle 12 of slot 4, between that slot's R and S
+samples, with the jot on a supply of its own as on the sensor die, and reads the change of
+VS - VR against an empty jot on the same pair. The threshold moves by -0.012, -0.010 and
+-0.015 e- per mV at tt, ss and ff. VDDA must therefore stay within about 3 mV through every
+CDS interval (end of SR to end of SS, 500 ns) to keep that shift under 0.04 e-. Slower
+drifts, between one reset and the next, cancel in the CDS.
+
 ## Curves
 
 ![Threshold over mismatch](datasheet_threshold.png)
