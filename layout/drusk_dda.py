@@ -100,8 +100,15 @@ def pair_spec(device, pins, flip):
     return spec(device, nets, gates)
 
 
-SIG = dict(source="TS", drains={"A": "XN", "B": "XP"}, gates={"A": "QP", "B": "QN"})
-THR = dict(source="TT", drains={"A": "XP", "B": "XN"}, gates={"A": "THP", "B": "THN"})
+def pins(a, b):
+    """Source, drains and gates of a pair, A and B, as the netlist wires them."""
+    drain_a, gate_a, source, _ = DEVICES[a]["nodes"]
+    drain_b, gate_b, _, _ = DEVICES[b]["nodes"]
+    return dict(source=source, drains={"A": drain_a, "B": drain_b}, gates={"A": gate_a, "B": gate_b})
+
+
+SIG = pins("XMsp", "XMsn")
+THR = pins("XMtp", "XMtn")
 
 # Load array, bottom up: replica, p, n, n, p, replica. Rows of a pair meet on a shared VB bar.
 LOAD_ROWS = [("r_a", ("VB", "R1", "R2")), ("p_a", ("AP", "LP1", "LP2")), ("n_a", ("AN", "LN1", "LN2")),

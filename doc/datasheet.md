@@ -35,12 +35,13 @@ transfer gates, so one macro serves one cluster of jots read in turn.
 | CLK frequency | | 20 | | MHz |
 | Jot rate | | 1 | | MS/s |
 | VCM | | 0.40 | | V |
-| THP - THN for 0.5 e- | | 5.9 | | mV |
+| THP - THN for 0.5 e- | | 5.56 | | mV |
 | Jot gain at the floating diffusion | | 420 | | uV/e- |
 | Load on JRST and on JTX | | | 1 | pF |
 
-The threshold moves by one electron for about 10.8 mV of THP - THN at tt, 11.5 mV at ss
-and 9.1 mV at ff (model, pins_mv_per_e). The pins are set once and are not trimmed.
+The threshold moves by one electron for about 10.5 mV of THP - THN at tt, 11.2 mV at ss
+and 8.8 mV at ff (model bench, pins_mv_per_e, on the revision that sets the pins at
+5.56 mV). The pins are set once, at tt, and are not trimmed.
 
 ## Timing
 
