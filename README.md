@@ -21,40 +21,42 @@ preamplifier (DDA) and a StrongARM latch.
 
 ## Results
 
-Every block is transistors. The CTIA and the CDS bank are drawn, and the sign-off
-configuration simulates their C-only extraction; the bias, the DDA, the latch and the
-output buffers are schematics with estimated wire loads. The extracted figures come from
-the `signoff run` of CI on a clean clone at revision 4c51cdf, which ended SIGNOFF PASS for
-all three configurations with every figure equal to that of the CI run at bbe62f4. Sign-off labels such a mixed run "on the schematic", because
-three blocks are not drawn. The schematic figures come from `signoff sim
-signoff/drusk.toml threshold chain --schematic` at revision e0705eb, which differs from
-this one only in the threshold bench (eight search slots and slot 0 at 1.5 us) and the
-chain's 0.5 ns step. The model figures come from the model bench in the same CI run, and
-the model's sigma from `make channels` at bbe62f4. The datasheet is `doc/datasheet.md`.
+Every block is drawn, and the sign-off configuration simulates each from a reduced copy of
+its C-only extraction; only the output buffers and the sequencer's kit cells stay netlists
+(sign-off therefore labels the whole-channel rows "met on the schematic"). The figures come
+from the `signoff run` of CI on a clean clone at revision 5bbc636, which ended SIGNOFF PASS
+for all six configurations, with every figure equal to that of the CI run at f1fa560. The model figures come from the model bench in the same run. The
+datasheet is `doc/datasheet.md`.
 
-| Row | Limit | tt sch. | tt ext. | tt model | ss sch. | ss ext. | ss model | ff sch. | ff ext. | ff model | Status |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| correct_bits_tt, correct_bits | 12 of 12 | 12 | 12 | | 12 | 12 | | 12 | 12 | | met |
-| bright_jots (project row) | 3 of 3 | 3 | 3 | | 3 | 3 | | 3 | 3 | | met |
-| wakeup | at most 3.0 us | 2.53 | 2.53 | | 2.53 | 2.53 | | 2.53 | 2.53 | | met |
-| threshold_mean, 20 samples | 0.4 to 0.6 e- | 0.494 | 0.514 | 0.484 | 0.506 | 0.556 | 0.522 | 0.474 (19) | 0.498 | 0.477 | met |
-| threshold_sigma, 20 samples | at most 0.15 e- | 0.098 | 0.115 | 0.136 | 0.096 | 0.106 | | 0.118 (19) | 0.134 | | met |
-| noise (estimate) | at most 0.2 e- | 0.149 | 0.149 | 0.149 | 0.125 | 0.126 | 0.126 | 0.177 | 0.177 | 0.177 | met |
-| pd_current | at most 2 uA | | | | | | | | 1.14 | | met |
-| active_power | at most 0.55 mW | | 0.466 | | | | | | | | met |
-| ctia_pm_amplify | at least 60 deg | 111.3 | 110.0 | | 127.3 | 125.1 | | 111.6 | 110.4 | | met |
-| ctia_pm_reset | at least 60 deg | 76.2 | 71.5 | | 86.0 | 78.7 | | 73.5 | 69.4 | | met |
-| bias_startup | at most 1.0 us | 0.48 | 0.48 | | 0.63 | 0.63 | | 0.40 | 0.40 | | met |
-| model_agreement | at most 0.05 e- | | | 0.018 | | | 0.024 | | | 0.002 | met |
-| model_threshold (project row) | 0.4 to 0.6 e- | | | 0.484 | | | 0.522 | | | 0.477 | met |
+| Row | Limit | tt | ss | ff | tt model | ss model | ff model | Status |
+|---|---|---|---|---|---|---|---|---|
+| correct_bits_tt, correct_bits | 12 of 12 | 12 | 12 | 12 | | | | met |
+| bright_jots (project row) | 3 of 3 | 3 | 3 | 3 | | | | met |
+| wakeup | at most 3.0 us | 2.53 | 2.53 | 2.53 | | | | met |
+| threshold_mean, 20 samples | 0.4 to 0.6 e- | 0.506 | 0.548 | 0.495 | 0.466 | 0.505 | 0.474 | met |
+| threshold_sigma, 20 samples | at most 0.15 e- | 0.101 | 0.090 | 0.123 | | | | met |
+| noise (estimate) | at most 0.2 e- | 0.151 | 0.127 | 0.180 | 0.151 | 0.127 | 0.180 | met |
+| pd_current | at most 2 uA | | | 1.15 | | | | met |
+| active_power | at most 0.55 mW | 0.466 | | | | | | met |
+| ctia_pm_amplify | at least 60 deg | 109.6 | 124.0 | 110.2 | | | | met |
+| ctia_pm_reset | at least 60 deg | 70.7 | 78.1 | 68.4 | | | | met |
+| bias_startup | at most 1.0 us | 0.50 | 0.67 | 0.42 | | | | met |
+| model_agreement | at most 0.05 e- | | | | 0.034 | 0.027 | 0.018 | met |
+| model_threshold (project row) | 0.4 to 0.6 e- | | | | 0.466 | 0.505 | 0.474 | met |
 
-The model's threshold (model_threshold_e) is that of its nominal channel, and model_agreement
-holds it to the channel's threshold without mismatch at the same corner (0.502, 0.546 and
-0.476 e- with the drawn blocks). Figures marked (19) are from 19 of the 20 samples: on the
-schematic, ff sample 11 stopped with "timestep too small" at a latch strobe and gave no
-figure. Every one of the 60 extracted samples gave a figure. The schematic noise, margins
-and start-up come from `signoff sim signoff/drusk.toml noise loop startup --corner C` at
-revision 58af068, whose blocks are those of this revision.
+The stretch rows are missed: threshold sigma 0.101 and 0.123 e- at tt and ff (at most 0.1),
+and noise 0.151 and 0.180 e- at tt and ff (at most 0.14). The model's threshold
+(model_threshold_e) is that of its nominal channel, and model_agreement holds it to the
+channel's threshold without mismatch at the same corner (0.500, 0.532 and 0.492 e-). Every
+one of the 60 threshold samples gave a figure without a retry.
+
+Against the revision before every block was drawn (CTIA and CDS bank drawn, pins at 5.9 mV),
+the mean moved from 0.514, 0.556 and 0.498 e- to 0.506, 0.548 and 0.495 e-, and the sigma
+from 0.115, 0.106 and 0.134 e- to 0.101, 0.090 and 0.123 e-. The two sets of 20 samples
+draw their mismatch in different netlists, so a sigma moves by up to about 0.02 e- between
+them without any change of design. The ff sigma still sits at the edge of the 0.12 e- that
+we aim at. `doc/notes/threshold-spread.rst` splits it by source: three quarters of its
+variance is the DDA's signal pair, whose offset reaches the threshold divided by k.
 
 The sequencer's rows, from the same CI run:
 
@@ -66,35 +68,42 @@ The sequencer's rows, from the same CI run:
 | flow_hold_slack | at least 0 ns | 0.12 ns (fast corner) | met |
 | flow_violations | 0 | 0 | met |
 
-The analog configurations of the drawn blocks pass with zero DRC errors and an LVS match:
-the CTIA's reset-mode margin is 72.3, 80.8 and 69.9 degrees and the CDS bank's nominal
-threshold 0.508, 0.526 and 0.494 e- at tt, ss and ff, each with only that block drawn
-(CI run). The planted faults are caught: startup_open (bias start-up) by bias_startup,
-layout_dummy_cf (a dummy drawn as a second Cf unit) by the CTIA's LVS, dda_pins_swapped
-(the preamp's threshold pair on the opposite pins) by model_threshold at -0.50 to -0.82 e-,
-and seq_ss_overlap (the signal sample one cycle too long) by logic_bench.
+Each drawn block's configuration of kind analog passes with zero DRC errors, an LVS match
+and its one row, simulated from Magic's own extraction of that block with the other blocks
+as schematics:
 
-The pins are set to 5.9 mV from the extracted tt run without mismatch (0.502 e-). On the
-schematic the three means lie within 0.45 to 0.55 e-; with the drawn blocks ss reads 0.556
-e- and ff's sigma 0.134 e-, within the specification's limits but above the 0.55 e- and
-0.12 e- that we aim at. The terms that set the threshold at each corner are in
-`doc/notes/offset-balance.rst`, and the model bench prints them as shares of the threshold.
-Outside the sign-off corners, ff devices with wcs passives read 0.389 to 0.393 e- on the
-extracted core, below 0.4 e-, and stand on the pending list after three recorded attempts
-(`doc/attempts/crossed_ff_wcs.rst`, `doc/notes/crossed-corners.rst`).
+| Configuration | Row | tt | ss | ff |
+|---|---|---|---|---|
+| `drusk_ctia` | ctia_pm_reset (at least 60 deg) | 72.3 | 80.9 | 69.9 |
+| `drusk_cds` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.487 | 0.501 | 0.473 |
+| `drusk_dda` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.460 | 0.473 | 0.433 |
+| `drusk_latch` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.466 | 0.467 | 0.441 |
+| `drusk_bias` | bias_startup (at most 1.0 us) | 0.50 | 0.67 | 0.42 |
 
-The power run at tt drew 0.466 mW from VDDA, VDDD and the column together. The noise
-estimate at ff is above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the input pair's
-flicker noise leads what is left.
+The CTIA's and the CDS bank's rows are locked; the DDA's, the latch's and the bias's copy the
+specification's limits until they are locked. The planted faults are caught: startup_open
+(the start-up device's source left open in the bias schematic, drawn as such) by
+bias_startup, layout_dummy_cf (a dummy drawn as a second Cf unit) by the CTIA's LVS,
+dda_pins_swapped (the preamp's threshold pair on the opposite pins, drawn as such) by
+model_threshold, and seq_ss_overlap (the signal sample one cycle too long) by logic_bench.
 
-CPU time of each bench in the CI run at 4c51cdf on this 8-core machine, read from the run
-folders' file times with one thread an ngspice run: chain 8.4 min a corner, threshold 67 s
-a sample (60 samples, 67 min), power 6.7 min, model 2.3 min and model_channel 1.2 min a
-corner, pd 2.4 min, flow 57 s, loop 27 s, seq 11 s, noise 7 s and startup 5 s a corner.
-The faults took about 4 CPU-min (dda_pins_swapped reruns model_channel at three corners)
-and the analog configurations of the CTIA and the CDS bank about a minute. The whole
-`.ci/run`, build and unit tests included, took 23.1 minutes and 123 CPU-min, within the
-plan's 200 CPU-min.
+The pins are set to 5.56 mV from the channel's threshold without mismatch at tt (0.500 e-).
+Outside the sign-off corners, ff devices with wcs passives read 0.397 e- without mismatch,
+below 0.4 e-, and stand on the pending list after three recorded attempts
+(`doc/attempts/crossed_ff_wcs.rst`, `doc/notes/crossed-corners.rst`). The noise estimate at
+ff stays above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the input pair's flicker
+noise leads what is left.
+
+CPU time of each bench in that CI run on this 8-core machine, read from the run folders'
+file times with one thread an ngspice run and every core busy: chain 15.3 min a corner,
+threshold 86 s a sample (60 samples, 86 min), power 11.7 min, pd 6.4 min, model 3.6 min and
+model_channel 2.0 min a corner, flow 2.3 min, seq 28 s, and loop, noise and startup about
+15 s a corner. The faults took about 4 CPU-min, each rebuilding and extracting its drawn
+block. The configurations of the drawn blocks took 21 CPU-min together (DDA 7.1, CDS bank
+4.6, latch 4.2, CTIA 3.6, bias 1.5), each simulating Magic's own extraction. The whole
+`.ci/run`, build and unit tests included, took 192.5 CPU-min (11,442 s user and 108 s
+system) and 38.8 minutes: within the plan's 200 CPU-min, but above the 30 minutes that it
+aims at, because the channel's sign-off alone runs 29 minutes.
 
 ## Commands
 
@@ -161,7 +170,7 @@ sweeps from the kit (`build/tables/gmid_{tt,ss,ff}.csv`) and the delay tables of
 | `drusk_dda` | differential-difference preamplifier: cascoded PMOS signal pair, threshold pair at a quarter of its gm, NMOS loads with a local common-mode loop |
 | `drusk_latch` | StrongARM with PMOS inputs and a NAND latch that holds CMP between strobes |
 | `drusk_seq` | SystemVerilog sequencer (`rtl/drusk_seq.sv`) with a static clock gate; an Icarus co-simulation view and a kit-cell netlist synthesised by Yosys |
-| `drusk` | the top level (`spice/drusk.spice`): the leaves, the sequencer, output buffers on JRST, JTX, DOUT and VALID, and estimated wire loads |
+| `drusk` | the top level (`spice/drusk.spice`): the leaves, the sequencer, output buffers on JRST, JTX, DOUT and VALID, and the estimated routes between the blocks |
 
 ## Layout
 
@@ -237,7 +246,10 @@ carry 1 pF, one cluster's gate lines. Supplies come through 2 ohm and 100 pF, cl
 through 50 ohm with 1 ns edges (in the power bench from a kit inverter over 100 fF, see
 `doc/notes/power-bench-time.rst`), VCM through 100 ohm and the threshold pins through 1 kOhm.
 Every simulation runs on one thread with gmin = 1e-15 S (see
-`doc/notes/gmin-stepping-leak.rst`).
+`doc/notes/gmin-stepping-leak.rst`). The power bench ramps its supplies up from zero over
+100 ns, because the macro's operating point does not converge with every block extracted. A
+Python bench whose transient stops with "timestep too small" runs once more at half the
+maximum step and prints timestep_retries (`doc/notes/timestep-retry.rst`).
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -280,7 +292,7 @@ preamplifier multiplies VS - VR by the CDS transfer and its signal gain and subt
 pins times its threshold gain, and the latch trips where that difference reaches its own
 trip. Each figure comes from a block simulation at the corner, made by the model bench
 itself: the column and sampling configurations of the noise bench give the two gains, the
-read configuration with the pins at 5.9 mV and at zero gives the read gain, the threshold
+read configuration with the pins at 5.56 mV and at zero gives the read gain, the threshold
 gain and the preamp's offset, a bisection of the latch behind the preamp's output
 impedance gives its trip, and the offset_terms decks give the four terms, with the
 column's drift referred to VO through the measured CTIA gain. The noise is
@@ -291,19 +303,21 @@ threshold_error_e, the difference between the model's threshold and the mean of 
 halves' thresholds. That transistor figure stands for the transistors' mean at the corner,
 because a run without mismatch puts every device at its mean. The model takes the read
 and threshold gains with the preamp's gates held at VCM, while the channel's read shares
-charge through the CDS pair. At tt the ratio of the two gains is 0.313 in the model and
-0.326 in the threshold bench's own reads (slope of AP - AN over the two charges, and its
-value at VS - VR = 0), and that 4% is most of the 0.018 e- between them.
+charge through the CDS pair, and its read configuration takes ideal 3 pF capacitors, so its
+CDS transfer is 0.772 at tt against the channel's 0.760. With every block drawn, the model
+reads 0.034, 0.027 and 0.018 e- below the channel at tt, ss and ff.
 
 `make channels` runs the model at 20 mismatch samples, each a model channel, and
 `scripts/density.py` draws 10^6 jots a channel at H = 1 and H = 2 with 0.35 e- of read
 noise and fits the threshold and read noise of each from its bit densities
 (`drusk/density.py`, equation (1) of "Threshold Uniformity Improvement in 1b QIS Readout
-Circuit"). Its record at this revision is `doc/records/channels.rst`: every channel was
-fitted within 0.011 e- of its threshold and 0.028 e- of its read noise. The model channels'
-mismatch covers the blocks that the model simulates. It
-leaves out the CDS pairs' own capacitor and switch mismatch, because the read configuration
-takes ideal 3 pF capacitors.
+Circuit"). Its record is `doc/records/channels.rst`: with every block drawn, the 20 model
+channels have a mean of 0.512 e- and a sigma of 0.110 e- at tt, and every channel was fitted
+within 0.008 e- of its threshold and 0.017 e- of its read noise. The split of the
+transistors' spread (`doc/notes/threshold-spread.rst`) puts 95 to 96% of its variance in
+the DDA and the latch, which the model's read configuration and latch deck carry; the
+model leaves out only the CDS pairs' own capacitor and switch mismatch, inside the 4 to 5%
+of the other blocks.
 
 ## Sequencer views and flow
 

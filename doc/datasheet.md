@@ -65,45 +65,42 @@ DOUT carries jot k from the start of slot k + 2. The CDS interval is 500 ns.
 
 Figures are the worst of each bench's runs at the corner, or the mean and sigma of 20
 mismatch samples where the row says so. The corners are tt (1.2 V, 27 C), ss (1.08 V,
-0 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Columns:
+0 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Every block is drawn and simulated
+from a reduced copy of its C-only extraction (`doc/notes/reduced-extraction.rst`), in the
+`signoff run signoff/drusk.toml` of CI at revision 5bbc636. The model columns come from the
+channel model (`drusk/model.py`) in the same run.
 
-- sch.: every block as its schematic with estimated wire loads (`signoff sim
-  signoff/drusk.toml BENCH --schematic` at revision e0705eb for the threshold and chain
-  rows and at 58af068 for the others, whose blocks are those of this revision).
-- ext.: the CTIA and the CDS bank from their C-only extraction, the other blocks as
-  schematics (the `signoff run signoff/drusk.toml` of CI at revision bbe62f4; the CI run
-  at 4c51cdf gave the same figures).
-- model: the channel model (`drusk/model.py`) from block simulations at the corner, in the
-  same CI run. Its sigma is that of 20 model channels at tt (`make channels` at revision
-  bbe62f4).
-
-| Row | Limit | tt sch. | tt ext. | tt model | ss sch. | ss ext. | ss model | ff sch. | ff ext. | ff model |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Correct bits, 0, 1, 2 e- over 12 jots | 12 of 12 | 12 | 12 | | 12 | 12 | | 12 | 12 | |
-| Bright-jot case | 3 of 3 | 3 | 3 | | 3 | 3 | | 3 | 3 | |
-| Mean threshold (e-) | 0.4 to 0.6 | 0.494 | 0.514 | 0.484 | 0.506 | 0.556 | 0.522 | 0.474 | 0.498 | 0.477 |
-| Threshold sigma (e-) | at most 0.15 | 0.098 | 0.115 | 0.136 | 0.096 | 0.106 | | 0.118 | 0.134 | |
-| Noise, estimate from .noise (e- rms) | at most 0.2 | 0.149 | 0.149 | 0.149 | 0.125 | 0.126 | 0.126 | 0.177 | 0.177 | 0.177 |
-| First valid bit after PD release (us) | at most 3.0 | 2.53 | 2.53 | | 2.53 | 2.53 | | 2.53 | 2.53 | |
-| Power-down current (uA) | at most 2.0 | | | | | | | | 1.14 | |
-| Active power (mW) | at most 0.55 | | 0.466 | | | | | | | |
-| CTIA phase margin, amplify (deg) | at least 60 | 111.3 | 110.0 | | 127.3 | 125.1 | | 111.6 | 110.4 | |
-| CTIA phase margin, reset (deg) | at least 60 | 76.2 | 71.5 | | 86.0 | 78.7 | | 73.5 | 69.4 | |
-| Bias start-up (us) | at most 1.0 | 0.48 | 0.48 | | 0.63 | 0.63 | | 0.40 | 0.40 | |
-| Model against transistors (e-) | at most 0.05 | | | 0.018 | | | 0.024 | | | 0.002 |
+| Row | Limit | tt | ss | ff | tt model | ss model | ff model |
+|---|---|---|---|---|---|---|---|
+| Correct bits, 0, 1, 2 e- over 12 jots | 12 of 12 | 12 | 12 | 12 | | | |
+| Bright-jot case | 3 of 3 | 3 | 3 | 3 | | | |
+| Mean threshold (e-) | 0.4 to 0.6 | 0.506 | 0.548 | 0.495 | 0.466 | 0.505 | 0.474 |
+| Threshold sigma (e-) | at most 0.15 | 0.101 | 0.090 | 0.123 | | | |
+| Noise, estimate from .noise (e- rms) | at most 0.2 | 0.151 | 0.127 | 0.180 | 0.151 | 0.127 | 0.180 |
+| First valid bit after PD release (us) | at most 3.0 | 2.53 | 2.53 | 2.53 | | | |
+| Power-down current (uA) | at most 2.0 | | | 1.15 | | | |
+| Active power (mW) | at most 0.55 at tt | 0.466 | see below | 0.799 | | | |
+| CTIA phase margin, amplify (deg) | at least 60 | 109.6 | 124.0 | 110.2 | | | |
+| CTIA phase margin, reset (deg) | at least 60 | 70.7 | 78.1 | 68.4 | | | |
+| Bias start-up (us) | at most 1.0 | 0.50 | 0.67 | 0.42 | | | |
+| Model against transistors (e-) | at most 0.05 | | | | 0.034 | 0.027 | 0.018 |
 
 The model's mean threshold is its nominal channel, and the transistors' figure that it is
-held to is the channel's threshold without mismatch at the same corner (0.502, 0.546 and
-0.476 e-). Threshold and sigma on the schematic at ff are from 19 of 20 samples, because
-one sample stopped with "timestep too small". The sequencer meets its own rows at every
-corner that it is timed at (setup slack 4.42 ns, hold slack 0.12 ns with a 5% derate,
-routed without violations).
+held to is the channel's threshold without mismatch at the same corner (0.500, 0.532 and
+0.492 e-). The sequencer meets its own rows at every corner that it is timed at (setup
+slack 4.42 ns, hold slack 0.12 ns with a 5% derate, routed without violations).
+
+The active power at tt is the power bench's row: 442 uW from VDDA, 18 uW from VDDD and 6 uW
+of column current, 466 pJ a bit. At ff the same bench reads 0.799 mW (761, 29 and 10 uW),
+799 pJ a bit (`signoff sim signoff/drusk.toml power --corner ff` at revision f1fa560). At ss
+it gave no figure: the transient stops with "timestep too small" at node vdda during the
+wake-up (at 0.68 us), also with half the step, with a 1e12 ohm rshunt, and with PD released
+0.8 us later. The active power at ss is therefore not stated.
 
 At ff devices with wcs passives, 1.32 V and 85 C, outside the three corners above, the
-nominal threshold is 0.389 to 0.393 e- on the extracted core, below the 0.4 e- of the
-specification. The jot's floating-diffusion leakage sets that figure, three attempts did
-not lift it without moving ss above 0.6 e-, and the row stands open
-(`doc/attempts/crossed_ff_wcs.rst`).
+nominal threshold is 0.397 e-, below the 0.4 e- of the specification. The jot's
+floating-diffusion leakage sets that figure, three attempts did not lift it without moving
+ss above 0.6 e-, and the row stands open (`doc/attempts/crossed_ff_wcs.rst`).
 
 ## Array figures
 
@@ -129,7 +126,7 @@ so the MIM of one channel allows 14 channels a chip. Nine tenths of it is the CD
 
 ### References
 
-The array bench (`signoff sim signoff/drusk.toml array --corner tt,ss,ff`, revision REV)
+The array bench (`signoff sim signoff/drusk.toml array --corner tt,ss,ff`, revision f1fa560)
 runs five slots of the channel with all blocks drawn, the supply ramp and the bench's source
 impedances, and integrates the current that one macro draws from each reference over slot 2,
 which samples an empty jot while the previous empty jot is read.
@@ -167,8 +164,8 @@ drifts, between one reset and the next, cancel in the CDS.
 
 ![Threshold over mismatch](datasheet_threshold.png)
 
-The threshold of 20 mismatch samples at each corner, with the pins at 5.9 mV (extracted CTIA
-and CDS, CI run at revision bbe62f4). The grey band is the specification's 0.4 to 0.6 e-.
+The threshold of 20 mismatch samples at each corner, with the pins at 5.56 mV (every block
+drawn, CI run at revision 5bbc636). The grey band is the specification's 0.4 to 0.6 e-.
 
 ![Noise density](datasheet_noise.png)
 
@@ -181,11 +178,13 @@ preamplifier, the gate reset and the latch.
 Bit density against exposure H for 20 model channels at tt, each with its own threshold
 from the model's block figures with mismatch, 0.35 e- of read noise and 10^6 jots at H = 1
 and H = 2. Each curve is the Poisson-Gaussian density at the threshold and read noise that
-the fit found (`make channels`, revision bbe62f4).
+the fit found (`make channels`, `doc/records/channels.rst`).
 
 ![CTIA layout](layout_ctia.png) ![CDS layout](layout_cds.png)
+![DDA layout](layout_dda.png) ![Latch layout](layout_latch.png) ![Bias layout](layout_bias.png)
 
-The drawn CTIA (101.0 x 134.6 um) and CDS bank (127.0 x 151.5 um).
+The drawn CTIA, CDS bank, DDA, latch and bias, with their sizes in the table of
+"Array figures".
 
 ## Integration
 
