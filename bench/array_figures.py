@@ -18,17 +18,6 @@ STEP_CYCLE = 12                   # within SS, between the R and S samples
 PINS = {"vcm": "vvcm", "thp": "vthp", "thn": "vthn"}
 
 
-def generation_pwl():
-    """Cumulative electrons: each jot's charge arrives before its transfer."""
-    points, total = [(0.0, 0.0)], 0.0
-    for slot, _, charge in SCHEDULE:
-        if charge:
-            t0 = phases.slot_start(slot, FIRST)
-            points += [(t0 - 300e-9, total), (t0 + 200e-9, total + charge)]
-            total += charge
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
 def sample_times(slot):
     t0 = phases.slot_start(slot, FIRST)
     return tuple(t0 + (phases.SLOT_PHASES[p][1] + 1) * phases.CYCLE - 2e-9 for p in ("sr", "ss"))
@@ -36,7 +25,8 @@ def sample_times(slot):
 
 def deck(vdd):
     step_time = phases.slot_start(STEPPED, FIRST) + STEP_CYCLE * phases.CYCLE
-    lines = channel.blocks("array", "array figures", generation_pwl(), vdda_step=(step_time, STEP))
+    lines = channel.blocks("array", "array figures", channel.generation_pwl(SCHEDULE),
+                           vdda_step=(step_time, STEP))
     lines += channel.phase_sources(phases.pulses([(s, p) for s, p, _ in SCHEDULE], FIRST), vdd)
     stop = sample_times(STEPPED)[1] + 10e-9
     t0, t1 = phases.slot_start(QUIET, FIRST), phases.slot_start(QUIET + 1, FIRST)

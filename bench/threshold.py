@@ -36,19 +36,6 @@ AGREEMENT_MARGIN = 1e-3          # a read this far from the trip must be decided
 
 
 
-def generation_pwl():
-    """Cumulative electrons: each jot's charge arrives from cycle 14 before to cycle 4 of its slot."""
-    points = [(0.0, 0.0)]
-    total = 0.0
-    for slot, _, charge in SCHEDULE:
-        t0 = phases.slot_start(slot, FIRST)
-        start, stop = t0 - 300e-9, t0 + 200e-9
-        if charge:
-            points += [(max(start, points[-1][0] + 1e-9), total), (stop, total + charge)]
-            total += charge
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
 def strobe_time(slot):
     return phases.slot_start(slot, FIRST) + phases.SLOT_PHASES["latch"][0] * phases.CYCLE
 
@@ -73,7 +60,7 @@ def phase_spans():
 
 
 def deck(vdd, jot):
-    lines = channel.blocks("threshold", "threshold sample", generation_pwl(), jot=jot)
+    lines = channel.blocks("threshold", "threshold sample", channel.generation_pwl(SCHEDULE), jot=jot)
     lines += channel.phase_sources(phase_spans(), vdd)
 
     stop = phases.slot_start(SEARCH_FIRST_SLOT + SEARCH_STEPS, FIRST)

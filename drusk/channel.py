@@ -63,6 +63,20 @@ def blocks(bench, title, generation="0", vdda_step=None, jot=ROOT / "bench/jot.s
         "XCnb nb 0 cparasitic c=100f", "XCpb pb 0 cparasitic c=100f"]
 
 
+def generation_pwl(schedule):
+    """Cumulative electrons of a schedule of (slot, pair, charge): each jot's charge arrives
+    from cycle 14 before to cycle 4 of its slot."""
+    points = [(0.0, 0.0)]
+    total = 0.0
+    for slot, _, charge in schedule:
+        t0 = phases.slot_start(slot, FIRST)
+        start, stop = t0 - 300e-9, t0 + 200e-9
+        if charge:
+            points += [(max(start, points[-1][0] + 1e-9), total), (stop, total + charge)]
+            total += charge
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
 def phase_sources(spans, vdd):
     """Each phase from the bench through the sequencer's output impedance; the jot, CTIA and
     DDA gates are held in reset while the supply comes up."""

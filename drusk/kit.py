@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from drusk import netlist
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -59,19 +61,15 @@ TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.M | re.I)
 def finer(deck_text):
     """The deck with the maximum step of every tran line halved."""
     def halve(match):
-        return f"{match.group(1)}{number(match.group(2)) / 2:.6g}{match.group(3)}"
+        try:
+            step = netlist.number(match.group(2))
+        except ValueError as error:
+            raise RuntimeError(f"tran line: {error}") from error
+        return f"{match.group(1)}{step / 2:.6g}{match.group(3)}"
     text, count = TRAN.subn(halve, deck_text)
     if count == 0:
         raise RuntimeError("the deck has no tran line with a maximum step")
     return text
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)", text, re.I)
-    if match is None:
-        raise RuntimeError(f"not a number: {text}")
-    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
 
 
 def run(deck_text, folder, name="run", retry=True):

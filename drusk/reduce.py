@@ -15,11 +15,11 @@ which multiplies the device evaluations of a timepoint. The reduction keeps the 
 A merged device that matches exactly one device of the schematic in model, nets and size
 takes that device's name, so benches can probe it in either view.
 """
-import re
 from collections import OrderedDict
 
+from drusk import netlist
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 # rppd: each device adds two contact heads of RZ / w ohm to rsh * l / weff
 RPPD_RZ = 35e-6                  # ohm m
 RPPD_RSH = 260.0                 # ohm/sq at the typical corner
@@ -40,10 +40,10 @@ class ReduceError(RuntimeError):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text)
-    if match is None:
-        raise ReduceError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        return netlist.number(text)
+    except ValueError as error:
+        raise ReduceError(str(error)) from error
 
 
 def parse(text):
@@ -64,10 +64,8 @@ def parse(text):
             raise ReduceError("continuation lines are not read")
         if words[0][0] in "Cc" and len(words) == 4:
             capacitors.append((words[1], words[2], number(words[3])))
-        elif words[0][0] in "Xx":
-            values = OrderedDict(word.split("=", 1) for word in words[1:] if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            devices.append({"name": words[0], "nodes": plain[:-1], "model": plain[-1], "values": values})
+        elif netlist.instance(line) is not None:
+            devices.append(netlist.instance(line))
         else:
             other.append(line)
     return head, ports, devices, capacitors, other, tail
@@ -210,10 +208,8 @@ def schematic_devices(text, block):
         if words[0].lower() == ".ends":
             inside = False
             continue
-        if inside and words[0][0] in "Xx":
-            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            plain = [word for word in words[1:] if "=" not in word]
-            found.append({"name": words[0], "nodes": plain[:-1], "model": plain[-1], "values": values})
+        if inside and netlist.instance(line) is not None:
+            found.append(netlist.instance(line))
     return found
 
 

@@ -4,8 +4,10 @@ A group keeps its devices' mismatch, and every device outside it gets mm_ok=0. D
 told apart by block and, inside the DDA, by model and gate net, so the same rules hold for a
 schematic and for an extraction, whose fingers are separate instances.
 """
-import math
 import re
+import statistics
+
+from drusk import netlist
 
 MISMATCHED = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd")
 BLOCKS = ("drusk_bias", "drusk_ctia", "drusk_cds", "drusk_dda", "drusk_latch")
@@ -39,13 +41,10 @@ def dda_group(model, nodes):
 
 def device_line(line):
     """(model, nodes) of an instance line of a kit device, or None for any other line."""
-    words = line.split(";")[0].split()
-    if not words or words[0][0] not in "Xx":
+    device = netlist.instance(line)
+    if device is None or device["model"] not in MISMATCHED:
         return None
-    plain = [word for word in words[1:] if "=" not in word]
-    if not plain or plain[-1] not in MISMATCHED:
-        return None
-    return plain[-1], plain[:-1]
+    return device["model"], device["nodes"]
 
 
 def keep(text, block, group):
@@ -81,5 +80,4 @@ def keep(text, block, group):
 def sigma(values):
     if len(values) < 2:
         raise SpreadError(f"{len(values)} samples give no sigma")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    return statistics.stdev(values)
