@@ -29,3 +29,13 @@ The power bench failed in another way on the same netlists: its operating point 
 converge (dynamic and true gmin stepping and source stepping all failed, then the transient
 operating point stopped on "timestep too small" at node vdda). Its supplies now ramp up from
 zero over 100 ns, as the threshold bench's do, and PD is released at 210 ns.
+
+Open
+----
+
+With the ramp, the power bench runs at tt (the row) and at ff, but at ss its transient stops
+with "timestep too small" at node vdda during the wake-up, at 0.68 us. The deck of that run
+(revision f1fa560), rerun by hand, stopped again at half the step (at 1.83 us), with rshunt at
+1e12 ohm (at 0.68 us) and with PD released 0.8 us later (at 1.93 us). The power bench is a
+plain deck run by signoff, so the retry of ``kit.run`` does not reach it, and the active
+power at ss is not stated in the datasheet. No row uses it.

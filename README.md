@@ -24,8 +24,9 @@ preamplifier (DDA) and a StrongARM latch.
 Every block is drawn, and the sign-off configuration simulates each from a reduced copy of
 its C-only extraction; only the output buffers and the sequencer's kit cells stay netlists
 (sign-off therefore labels the whole-channel rows "met on the schematic"). The figures come
-from the `signoff run` of CI on a clean clone at revision 5bbc636, which ended SIGNOFF PASS
-for all six configurations, with every figure equal to that of the CI run at f1fa560. The model figures come from the model bench in the same run. The
+from the `signoff run` of CI on a clean clone at revision fc1136b, which ended SIGNOFF PASS
+for all six configurations, with every figure equal to those of the CI runs at 5bbc636 and
+f1fa560. The model figures come from the model bench in the same run. The
 datasheet is `doc/datasheet.md`.
 
 | Row | Limit | tt | ss | ff | tt model | ss model | ff model | Status |
@@ -95,15 +96,15 @@ ff stays above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the input pair'
 noise leads what is left.
 
 CPU time of each bench in that CI run on this 8-core machine, read from the run folders'
-file times with one thread an ngspice run and every core busy: chain 15.3 min a corner,
-threshold 86 s a sample (60 samples, 86 min), power 11.7 min, pd 6.4 min, model 3.6 min and
-model_channel 2.0 min a corner, flow 2.3 min, seq 28 s, and loop, noise and startup about
+file times with one thread an ngspice run and every core busy: chain 15.6 min a corner,
+threshold 89 s a sample (60 samples, 89 min), power 11.4 min, pd 6.4 min, model 3.4 min and
+model_channel 2.0 min a corner, flow 2.4 min, seq 30 s, and loop, noise and startup about
 15 s a corner. The faults took about 4 CPU-min, each rebuilding and extracting its drawn
-block. The configurations of the drawn blocks took 21 CPU-min together (DDA 7.1, CDS bank
-4.6, latch 4.2, CTIA 3.6, bias 1.5), each simulating Magic's own extraction. The whole
-`.ci/run`, build and unit tests included, took 192.5 CPU-min (11,442 s user and 108 s
-system) and 38.8 minutes: within the plan's 200 CPU-min, but above the 30 minutes that it
-aims at, because the channel's sign-off alone runs 29 minutes.
+block. The configurations of the drawn blocks took 23.5 CPU-min together (DDA 7.9, CDS bank
+5.0, latch 4.8, CTIA 4.0, bias 1.8), each simulating Magic's own extraction. The whole
+`.ci/run`, build and unit tests included, took 194.7 CPU-min (11,572 s user and 110 s
+system) and 39.5 minutes: within the plan's 200 CPU-min, but above the 30 minutes that it
+aims at, because the channel's sign-off alone runs about 30 minutes.
 
 ## Commands
 

@@ -67,7 +67,8 @@ Figures are the worst of each bench's runs at the corner, or the mean and sigma 
 mismatch samples where the row says so. The corners are tt (1.2 V, 27 C), ss (1.08 V,
 0 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Every block is drawn and simulated
 from a reduced copy of its C-only extraction (`doc/notes/reduced-extraction.rst`), in the
-`signoff run signoff/drusk.toml` of CI at revision 5bbc636. The model columns come from the
+`signoff run signoff/drusk.toml` of CI at revision fc1136b (every figure equal to the CI run
+at 5bbc636, which made the curves below). The model columns come from the
 channel model (`drusk/model.py`) in the same run.
 
 | Row | Limit | tt | ss | ff | tt model | ss model | ff model |
