@@ -20,15 +20,18 @@ def env(bench, name):
     return value
 
 
-def blocks(bench, title, generation="0", vdda_step=None, jot=ROOT / "bench/jot.spice"):
+def blocks(bench, title, generation="0", vdda_step=None, jot=ROOT / "bench/jot.spice",
+           pd=None, ramp=True):
     """The five blocks, the jot and the bench's sources, ahead of the phase sources.
 
     The supply ramps up from zero, because the operating point of the whole channel at ss
     fails to converge and its transient fallback is not repeatable. A vdda_step of (time,
     volts) moves VDDA alone and puts the jot on a supply of its own, as on the sensor die.
+    pd is a source for the PD pin, which takes it through 200 ohm. Without a ramp the
+    supplies start at their level, which a channel in power-down at time zero allows.
     """
     cells = env(bench, "SIGNOFF_NETLIST")
-    supply = f"PWL(0 0 {RAMP:.6g} {{vdd}})"
+    supply = f"PWL(0 0 {RAMP:.6g} {{vdd}})" if ramp else "{vdd}"
     jot_supply = "vdda"
     if vdda_step is not None:
         time, step = vdda_step
@@ -43,11 +46,12 @@ def blocks(bench, title, generation="0", vdda_step=None, jot=ROOT / "bench/jot.s
              f"Vdda sa 0 {supply}", "Rdda sa vdda 2", "Cdda vdda 0 100p"]
     if jot_supply != "vdda":
         lines += [f"Vpix spix 0 PWL(0 0 {RAMP:.6g} {{vdd}})", "Rpix spix vpix 2", "Cpix vpix 0 100p"]
+    pd_lines = ["Vpd pd 0 0"] if pd is None else [f"Vpd pd_s 0 {pd}", "Rpd pd_s pd 200"]
     return lines + [
         f"Vvcm vcmi 0 {VCM}", "Rvcm vcmi vcm 100",
         f"Vthp thpi 0 {VCM + THRESHOLD_PINS / 2}", "Rthp thpi thp 1k",
         f"Vthn thni 0 {VCM - THRESHOLD_PINS / 2}", "Rthn thni thn 1k",
-        "Vpd pd 0 0",
+        *pd_lines,
         f"Vgen gen 0 {generation}",
         f"Xjot {jot_supply} 0 jrst jtx col gen jot",
         "Cjrst jrst 0 1p", "Cjtx jtx 0 1p",            # one cluster's gate lines
@@ -63,13 +67,17 @@ def blocks(bench, title, generation="0", vdda_step=None, jot=ROOT / "bench/jot.s
         "XCnb nb 0 cparasitic c=100f", "XCpb pb 0 cparasitic c=100f"]
 
 
-def generation_pwl(schedule):
-    """Cumulative electrons of a schedule of (slot, pair, charge): each jot's charge arrives
+def generation_pwl(schedule, first=FIRST):
+    """Cumulative electrons of a schedule of (slot, pair, charge) from a first slot at first."""
+    return arrivals([(phases.slot_start(slot, first), charge) for slot, _, charge in schedule])
+
+
+def arrivals(jots):
+    """Cumulative electrons of jots given as (slot start, charge): each jot's charge arrives
     from cycle 14 before to cycle 4 of its slot."""
     points = [(0.0, 0.0)]
     total = 0.0
-    for slot, _, charge in schedule:
-        t0 = phases.slot_start(slot, FIRST)
+    for t0, charge in sorted(jots):
         start, stop = t0 - 300e-9, t0 + 200e-9
         if charge:
             points += [(max(start, points[-1][0] + 1e-9), total), (stop, total + charge)]

@@ -27,6 +27,15 @@ def threshold_from_two(charge_low, output_low, charge_high, output_high, output_
     return charge_low + (output_trip - output_low) / slope
 
 
+def threshold_from_slope(output_zero, slope, output_trip=0.0):
+    """Charge at which a read whose output at no charge is output_zero reaches the trip level,
+    on a line of the given slope per electron taken from other reads of the same pair."""
+    _finite("threshold", output_zero, slope, output_trip)
+    if slope <= 0:
+        raise MeasureError(f"threshold: preamp output falls with charge (slope {slope:.3g} V/e-)")
+    return (output_trip - output_zero) / slope
+
+
 def trip_level(levels, bits):
     """Input level at which a latch fed a rising staircase turns from 0 to 1.
 

@@ -3,6 +3,8 @@
 CYCLE = 50e-9
 SLOT_CYCLES = 20
 EDGE = 1e-9
+WAIT = 8                         # wake-up wait after the synchroniser, in cycles
+SYNC = 2                         # synchroniser flops on the release of PD
 
 # high from the start of the first cycle to the end of the last
 SLOT_PHASES = {
@@ -40,6 +42,29 @@ def pulses(slots, first=0.0):
             else:
                 out[phase].append(span)
     return out
+
+
+def power_down(spans, start, release):
+    """The phases with PD high from start to release, as the sequencer drives them.
+
+    PD sets JRST, JTX, RST and QRST and clears every other phase at once. The release falls
+    half a cycle before a clock edge. JRST and JTX fall once the synchroniser has passed it,
+    RST and QRST stay high through the wait, and the first slot starts at the time returned.
+    """
+    if release <= start:
+        raise ValueError("power-down: the release must follow the start")
+    edge = release + CYCLE / 2
+    awake = edge + SYNC * CYCLE
+    first = edge + (SYNC + WAIT) * CYCLE
+    out = {}
+    for name, sig in spans.items():
+        out[name] = [(s, e) for s, e in sig if e <= start or s >= first]
+        out[name] += [(s, start) for s, e in sig if s < start < e]
+    for name in ("jrst", "jtx"):
+        out[name].append((start, awake))
+    for name in ("rst", "qrst"):
+        out[name].append((start, first))
+    return out, first
 
 
 def merge(spans, edge=EDGE):

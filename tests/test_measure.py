@@ -152,3 +152,28 @@ def test_trip_from_decisions_contradiction_at_the_top():
     assert -0.25e-3 < trip < 0.3e-6
     with pytest.raises(measure.MeasureError):
         measure.trip_from_decisions(levels, bits)
+
+
+def test_threshold_from_slope_known_line():
+    # -40 mV at no charge on 80 mV/e- reaches zero at 0.5 e-
+    assert measure.threshold_from_slope(-40e-3, 80e-3) == pytest.approx(0.5, abs=1e-12)
+    # the same read on twice the slope trips at half the charge
+    assert measure.threshold_from_slope(-40e-3, 160e-3) == pytest.approx(0.25, abs=1e-12)
+    # a trip level above zero is reached later
+    assert measure.threshold_from_slope(-40e-3, 80e-3, 8e-3) == pytest.approx(0.6, abs=1e-12)
+
+
+def test_threshold_from_slope_sign_of_offset():
+    # a read that starts above the trip is already a 1 at no charge
+    assert measure.threshold_from_slope(8e-3, 80e-3) == pytest.approx(-0.1, abs=1e-12)
+
+
+def test_threshold_from_slope_rejects_bad_input():
+    with pytest.raises(measure.MeasureError, match="falls"):
+        measure.threshold_from_slope(-40e-3, -80e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_from_slope(-40e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_from_slope(float("nan"), 80e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.threshold_from_slope("-0.04", 80e-3)

@@ -39,3 +39,34 @@ def test_merge_joins_touching_spans():
     assert merged == [(0.0, 2e-6), (3e-6, 4e-6)]
     # spans further apart than an edge stay apart
     assert phases.merge([(0.0, 1e-6), (1.5e-6, 2e-6)]) == [(0.0, 1e-6), (1.5e-6, 2e-6)]
+
+
+def test_power_down_holds_reset_phases_and_cuts_the_rest():
+    spans = phases.pulses([(0, "a"), (1, "b")])
+    start = 1e-6 + 10 * phases.CYCLE               # pair B's signal sample is closed
+    release = start + 450e-9
+    out, first = phases.power_down(spans, start, release)
+    edge = release + phases.CYCLE / 2
+    assert first == pytest.approx(edge + (phases.SYNC + phases.WAIT) * phases.CYCLE)
+    # the interrupted signal sample and read end at PD; nothing of the slot is left after it
+    assert out["ssb"] == [(pytest.approx(1.45e-6), pytest.approx(start))]
+    assert out["rda"][-1] == (pytest.approx(1.1e-6), pytest.approx(start))
+    assert out["latch"] == [(pytest.approx(0.9e-6), pytest.approx(1e-6))]
+    # JRST and JTX until the synchroniser has passed the release, RST and QRST until slot 0
+    assert (start, pytest.approx(edge + phases.SYNC * phases.CYCLE)) in out["jtx"]
+    assert (start, pytest.approx(first)) in out["qrst"]
+    assert all(stop <= start or begin >= first for name in ("sra", "ssa", "srb", "rdb", "latch")
+               for begin, stop in out[name])
+
+
+def test_power_down_keeps_slots_after_the_wake_up():
+    _, first = phases.power_down(phases.pulses([]), 0.0, 0.5e-6)
+    later = phases.pulses([(0, "a")], first)
+    out, _ = phases.power_down(later, 0.0, 0.5e-6)
+    assert out["sra"] == later["sra"]
+    assert (0.0, pytest.approx(0.5e-6 + 2.5 * phases.CYCLE)) in out["jtx"]
+
+
+def test_power_down_needs_a_release_after_its_start():
+    with pytest.raises(ValueError):
+        phases.power_down(phases.pulses([]), 1e-6, 1e-6)
