@@ -41,12 +41,12 @@ def read_measures(label, slot_start):
             f"meas tran vs_{label} find v(vo) at={t_s:.6g}"]
 
 
-def control(reads, stop):
-    lines = [".control", "save v(vo) v(ap) v(an) v(cmp)", f"tran 1n {stop:.6g} 0 4n",
+def control(reads, stop, extra=()):
+    lines = [".control", "save v(vo) v(ap) v(an) v(cmp) i(vvcm)", f"tran 1n {stop:.6g} 0 4n",
              "let dap = v(ap) - v(an)"]
     for label, slot_start in reads.items():
         lines += read_measures(label, slot_start)
-    return lines + [".endc", ".end"]
+    return lines + list(extra) + [".endc", ".end"]
 
 
 def long_deck(vdd):
@@ -72,7 +72,9 @@ def long_deck(vdd):
              "one": phases.slot_start(LATER_ONE, FIRST),
              "zero": phases.slot_start(LATER_ZERO, FIRST),
              "short": phases.slot_start(1, again)}
-    return "\n".join(lines + control(reads, strobe(reads["short"]) + 50e-9)) + "\n"
+    # charge that the macro draws from VCM while PD holds the plates, positive into the macro
+    vcm = [f"meas tran q_vcm_pd integ i(vvcm) from={pd_start:.6g} to={pd_start + SHORT_PD:.6g}"]
+    return "\n".join(lines + control(reads, strobe(reads["short"]) + 50e-9, vcm)) + "\n"
 
 
 def power_up_deck(vdd):
@@ -94,7 +96,7 @@ def figures(logs, vdd):
         v.update(kit.values(log))
     labels = ("up", "long", "short", "one", "zero")
     names = [f"{p}_{label}" for label in labels for p in ("y", "c", "vr", "vs")]
-    missing = [n for n in names if n not in v]
+    missing = [n for n in names + ["q_vcm_pd"] if n not in v]
     if missing:
         raise RuntimeError(f"measures missing from the log: {missing[:5]}")
     # the two reads that give the slope must be decided as their charges say
@@ -108,6 +110,7 @@ def figures(logs, vdd):
     for label, name in (("up", "power_up"), ("long", "long_pd"), ("short", "short_pd")):
         out[f"first_{name}_e"] = measure.threshold_from_slope(v[f"y_{label}"], slope)
         out[f"first_{name}_bit"] = 1 if v[f"c_{label}"] > vdd / 2 else 0
+    out["q_vcm_pd_fc"] = -v["q_vcm_pd"] * 1e15
     # VS - VR at no charge, at VO
     for label, name in (("up", "power_up"), ("long", "long_pd"), ("short", "short_pd"), ("zero", "later")):
         out[f"offset_vo_{name}_mv"] = (v[f"vs_{label}"] - v[f"vr_{label}"]) * 1e3

@@ -41,7 +41,7 @@ Rthn thni thn 1k
 * JOT
 * One electron a jot keeps the latch and DOUT toggling.
 Xjot vpix 0 jrst jtx col gen jot
-Vgen gen 0 PWL(0 0 1.3u 0 1.5u 1 2.3u 1 2.5u 2 3.3u 2 3.5u 3 4.3u 3 4.5u 4)
+Vgen gen 0 PWL(0 0 1.5u 0 1.7u 1 2.5u 1 2.7u 2 3.5u 2 3.7u 3 4.5u 3 4.7u 4)
 Vcol colp col 0
 
 Xdut vdda vddd 0 colp vcm thp thn clk pd jrst jtx dout valid drusk
@@ -60,11 +60,11 @@ save i(vdda) i(vddd) i(vcol) v(valid) v(sa)
 * steps. A truncation tolerance of 25 (7 by default) takes about a third of the steps off
 * each clock edge, while the Newton tolerance stays at reltol.
 option trtol=25
-tran 5n 3.9u
+tran 5n 4.1u
 
 * WINDOW
 * Slots start on a rising clock edge (25 ns + k x 50 ns), and VALID rises just after the
-* one that starts slot 2. The window is three slot lengths from cycle 2 of slot 0, 0.6 us
+* one that starts slot 2. The window is three slot lengths from cycle 2 of slot 0, 0.8 us
 * after the release, when the bias has settled.
 meas tran tvalid when v(valid)=0.6 rise=1
 let tslot0 = 25n + 50n * floor((tvalid - 25n) / 50n) - 2u

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 WAITS = range(8, 15)
-SYNTHESIS_WAIT = 8
+SYNTHESIS_WAIT = 12
 GATES_SEED = 100                 # the RTL runs take their WAIT as seed
 TIMEOUT_S = 300
 

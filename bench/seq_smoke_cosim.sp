@@ -56,15 +56,15 @@ pre_osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
 set num_threads=1
 
 save v(vddd) v(jrst) v(jtx) v(sra) v(srb) v(latch) v(dout) v(valid)
-tran 0.1n 3.6u 0 1n
+tran 0.1n 3.8u 0 1n
 
 * EXPECTED EDGES
 * Release comes two gclk edges after the first one (1001 ns), slot 0 after
-* WAIT = 8 more cycles.
+* WAIT = 12 more cycles.
 let half = v(vddd)[0] / 2
 let e_release = 1001n + 2 * 50n
 let e_jtx_release = e_release
-let e_slot0 = e_release + 8 * 50n
+let e_slot0 = e_release + 12 * 50n
 let e_sra = e_slot0
 let e_jtx = e_slot0 + 8 * 50n
 let e_latch = e_slot0 + 18 * 50n

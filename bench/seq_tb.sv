@@ -3,7 +3,7 @@
 
 module seq_tb;
 
-  parameter int WAIT = 8;
+  parameter int WAIT = 12;
   parameter int EPISODES = 60;
 
   localparam int PERIOD = 50;                // ns, 20 MHz

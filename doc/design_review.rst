@@ -5,8 +5,9 @@ The plan was broken by hand calculation before any circuit existed, and a second
 added two cases (A1, A2). The first cut was then read with its waveforms (C1 to C9), and the
 repairs were reviewed by hand before they were made (D1 to D5). After the specification was
 met, the channel was read as one macro of an array (E1 to E6), and the plan of the next steps
-was read against the kit's MIM rules and the flow (F1 to F5). Each row names the case that
-failed, how bad it was, what the design does about it, and the bench or run that shows it. "Open" means the fix is in the design but
+was read against the kit's MIM rules and the flow (F1 to F5). A first valid bit after a
+release then missed the threshold limits, a case that the review of the low-power CTIA had
+named (G2). Each row names the case that failed, how bad it was, what the design does about it, and the bench or run that shows it. "Open" means the fix is in the design but
 the covering figure does not meet its target yet; the pending list carries it.
 
 .. list-table::
@@ -263,3 +264,13 @@ the covering figure does not meet its target yet; the pending list carries it.
        reduced copy of their extraction, with parallel fingers and resistor strips merged,
        which costs what the schematic did.
      - README CPU table; ``doc/notes/reduced-extraction.rst``.
+   * - G2
+     - The CDS plates float in power-down, so pair A's first sample after a release starts
+       from the charge that the power-down left: 0.614 e- for the first valid bit at ss
+       after a short power-down, 0.368 e- at ff 0 C after a long one. The first slot also
+       catches the bias still settling (0.07 e- at ss).
+     - blocks the first_bit rows
+     - Every plate is held at VCM in power-down, and the wake-up wait is 12 cycles. Tying
+       CS to VCM while SR is closed waits for the low-power CTIA.
+     - first_bit bench and rows at tt, ss, ff and ff 0 C;
+       ``doc/notes/first-bit-release.rst``.

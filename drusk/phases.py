@@ -3,7 +3,7 @@
 CYCLE = 50e-9
 SLOT_CYCLES = 20
 EDGE = 1e-9
-WAIT = 8                         # wake-up wait after the synchroniser, in cycles
+WAIT = 12                        # wake-up wait after the synchroniser, in cycles
 SYNC = 2                         # synchroniser flops on the release of PD
 
 # high from the start of the first cycle to the end of the last

@@ -10,7 +10,7 @@ export PLATFORM = ihp-sg13g2
 # read_slang keeps the clock gate as a black box, and the project's map file
 # places its inverter and AND2 before ABC sees the design.
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/drusk_seq.sv
-export VERILOG_TOP_PARAMS = WAIT 8
+export VERILOG_TOP_PARAMS = WAIT 12
 export ABC_AREA = 1
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_BLACKBOXES = drusk_seq_clock_gate

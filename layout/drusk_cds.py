@@ -50,13 +50,15 @@ ROLES = [f"{phase}{tap}" for phase in PHASES for tap in ("T1", "B2", "T2")]
 # SR of the sampling pair opens while the other pair is read, and any coupling of its lines
 # into QP that QN does not share reads as an offset. QP and QN run between quiet tracks with
 # wide spaces. The gate tracks of the two pairs share a height, because each pair's run from
-# its buffer to its switches stays in its own half.
-TRACKS = ROLES + ["VSS", "QP", "VCM", "QN", "VSS_LOW", "VO", "QR", "VDDA"]
+# its buffer to its switches stays in its own half. PD, which holds the plates in power-down,
+# is static while the channel runs and takes the top track, next to the hold switches.
+TRACKS = ["PD"] + ROLES + ["VSS", "QP", "VCM", "QN", "VSS_LOW", "VO", "QR", "VDDA"]
 SPACE_BELOW = {"VSS": 1.2, "QP": 1.2, "VCM": 1.2, "QN": 1.2}  # pitch to the next track, else TRACK_PITCH
 PLATES = [f"{TOP_PLATE}R", f"{BOTTOM_PLATE}R", f"{BOTTOM_PLATE}S", f"{TOP_PLATE}S"]  # plate tracks above the switch row, bottom up, CR's top plate apart from CS's
 PLATE_PITCH = 0.7
 
-for one, other in (("XMrb", "XMsb"), ("XMra1", "XMsa1"), ("XMra2", "XMsa2"), ("XMdp", "XMdn")):
+for one, other in (("XMrb", "XMsb"), ("XMra1", "XMsa1"), ("XMra2", "XMsa2"), ("XMdp", "XMdn"),
+                   ("XMhar", "XMhas"), ("XMhbr", "XMhbs")):
     if (PAIR[one]["w"], PAIR[one]["l"], PAIR[one]["ng"]) != (PAIR[other]["w"], PAIR[other]["l"], PAIR[other]["ng"]):
         sys.exit(f"{one} and {other} differ; the CR and CS switches are drawn alike")
 for one, other in (("XMrp", "XMrn"), ("XMqo", "XMqo2"), ("XMqp1", "XMqp2")):
@@ -87,6 +89,8 @@ SWITCHES = {  # name: (variant, stripe nets left to right, gate nets)
     "XMdn": (one_finger(PAIR["XMdn"]), ["BS", "QN"], ["RDT1"]),
     "XMda1": (one_finger(PAIR["XMda1"]), ["AS", "AR"], ["RDT2"]),
     "XMda2": (one_finger(PAIR["XMda2"]), ["AS", "AR"], ["RDB2"]),
+    "HB": (finger_pair(PAIR["XMhbr"]), ["BR", "VCM", "BS"], ["PD", "PD"]),
+    "HA": (finger_pair(PAIR["XMhar"]), ["AR", "VCM", "AS"], ["PD", "PD"]),
 }
 # Plate stripes that join a neighbour's stripe of the same net low in the row, on Metal2, in
 # place of a stub of their own, so no CR stub runs up beside a CS stub.
@@ -252,11 +256,14 @@ def pair_array(frame):
 def pair_switches(frame):
     """Places the pair's switches, left to right in pair A's frame, and wires them. Returns the
     pair's PMOS Activ span in that frame."""
-    order = ["GAP", "XMda2", "GAN", "XMda1", "XMdp", "GB", "XMdn"]
+    order = ["GAP", "XMda2", "GAN", "XMda1", "XMdp", "GB", "XMdn", "HB", "HA"]
     widths = {name: activ_width(CELLS[SWITCHES[name][0][0]]) for name in order}
     left = {"GB": snap(CENTRE_X - widths["GB"] / 2)}
     left["XMdp"] = snap(left["GB"] - SWITCH_GAP - widths["XMdp"])
     left["XMdn"] = snap(left["GB"] + widths["GB"] + SWITCH_GAP)
+    # the power-down holds beyond the read switches, towards the cell's centre
+    left["HB"] = snap(left["XMdn"] + widths["XMdn"] + SWITCH_GAP)
+    left["HA"] = snap(left["HB"] + widths["HB"] + SWITCH_GAP)
     x = left["XMdp"]
     for name in reversed(order[:4]):
         x = snap(x - (WELL_GAP if name == "XMda2" else SWITCH_GAP) - widths[name])
@@ -528,6 +535,7 @@ def gate_reset(x):
     d.vwire("Metal1", lower.stripe_x(2), Y_VSS_RAIL[1], lower.bottom + 0.1, "VSS")
     x_in = snap(lower.right + 0.55)
     port_in(x_in, x_pd, "PD")
+    to_channel(x_in, Y_PAD, "PD")   # on to the plate holds of both pairs
     previous, _ = output(lower, upper, 1, 2, "QRSTN")
     x = snap(x_in + 0.55)
     lower = Mos(d, single_cell(TOP["XMqi1"]), x, snap(Y_NT - TOP["XMqi1"]["w"]), ["VSS", "QR"], ["QRSTN"])

@@ -2,7 +2,7 @@ YOSYS ?= yosys
 IVERILOG ?= iverilog
 NGSPICE ?= ngspice
 
-SEQ_WAIT ?= 8
+SEQ_WAIT ?= 12
 SEQ_SYN_DIR ?= build
 SG13G2_STDCELL ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SG13G2_LIBERTY ?= $(SG13G2_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib

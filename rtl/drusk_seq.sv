@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module drusk_seq #(
-  parameter int WAIT = 8  // wake-up wait in clock cycles
+  parameter int WAIT = 12  // wake-up wait in clock cycles
 ) (
   input  logic clk,
   input  logic pd,

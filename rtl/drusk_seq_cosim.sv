@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module drusk_seq_cosim #(
-  parameter int WAIT = 8
+  parameter int WAIT = 12
 ) (
   input  logic clk,
   input  logic pd,

@@ -1,8 +1,8 @@
 .subckt drusk_cds VDDA VSS PD VCM VO QP QN SRA SSA RDA SRB SSB RDB QRST
 
 * PAIR A AND PAIR B
-XA VDDA VSS VCM VO QP QN SRA SSA RDA drusk_cds_pair
-XB VDDA VSS VCM VO QP QN SRB SSB RDB drusk_cds_pair
+XA VDDA VSS PD VCM VO QP QN SRA SSA RDA drusk_cds_pair
+XB VDDA VSS PD VCM VO QP QN SRB SSB RDB drusk_cds_pair
 
 * GATE RESET
 * The DDA gates are also held at VCM in power-down, whatever the phases do.
@@ -16,7 +16,7 @@ XMrp QP QR VCM VSS sg13_lv_nmos w=1u l=0.13u            ; 0.8 V overdrive at VCM
 XMrn QN QR VCM VSS sg13_lv_nmos w=1u l=0.13u
 .ends
 
-.subckt drusk_cds_pair VDDA VSS VCM VO QP QN SR SS RD
+.subckt drusk_cds_pair VDDA VSS PD VCM VO QP QN SR SS RD
 
 * CAPACITORS
 * Four 750 fF units a capacitor, so the layout can interleave them with the other pair.
@@ -53,6 +53,15 @@ XMda1 AR RDT2 AS VSS sg13_lv_nmos w=1u l=0.13u          ; TG, carries no DC curr
 XMda2 AR RDB2 AS VDDA sg13_lv_pmos w=2u l=0.13u
 XMdp BR RDT1 QP VSS sg13_lv_nmos w=1u l=0.13u           ; gates near VCM, 0.8 V overdrive
 XMdn BS RDT1 QN VSS sg13_lv_nmos w=1u l=0.13u
+
+* POWER-DOWN HOLD
+* Every plate is held at VCM in power-down. Left floating, the VO-side plates leak toward the
+* clamped VO and the others toward VCM, so the first sample after a release would start from
+* a charge that depends on how long the power-down lasted.
+XMhar AR PD VCM VSS sg13_lv_nmos w=1u l=0.13u           ; off at Vgs -0.3 V or less, settles 3 pF in ns at ss
+XMhas AS PD VCM VSS sg13_lv_nmos w=1u l=0.13u
+XMhbr BR PD VCM VSS sg13_lv_nmos w=1u l=0.13u
+XMhbs BS PD VCM VSS sg13_lv_nmos w=1u l=0.13u
 .ends
 
 .subckt drusk_cds_phase VDDA VSS IN B1 T1 B2 T2

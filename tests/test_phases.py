@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from drusk import phases
@@ -70,3 +73,18 @@ def test_power_down_keeps_slots_after_the_wake_up():
 def test_power_down_needs_a_release_after_its_start():
     with pytest.raises(ValueError):
         phases.power_down(phases.pulses([]), 1e-6, 1e-6)
+
+
+def test_wake_up_wait_is_the_sequencer_default():
+    root = Path(__file__).resolve().parents[1]
+    found = {
+        "rtl/drusk_seq.sv": r"parameter int WAIT = (\d+)",
+        "rtl/drusk_seq_cosim.sv": r"parameter int WAIT = (\d+)",
+        "mk/seq.mk": r"^SEQ_WAIT \?= (\d+)$",
+        "flow/config.mk": r"VERILOG_TOP_PARAMS = WAIT (\d+)$",
+        "bench/seq.py": r"^SYNTHESIS_WAIT = (\d+)$",
+    }
+    for path, pattern in found.items():
+        match = re.search(pattern, (root / path).read_text(), re.M)
+        assert match, f"no wake-up wait in {path}"
+        assert int(match.group(1)) == phases.WAIT, path

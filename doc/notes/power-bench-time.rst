@@ -40,7 +40,8 @@ window from cycle 2 of slot 0                  stop at 3.7 us in place of 4.75 u
 =============================================  ==========================================
 
 The window starts 0.6 us after the release, when the bias has settled (start-up bench),
-and holds three whole slot lengths. In a run to 4.6 us the same deck gave 0.31442 mW
+and holds three whole slot lengths. Since the wake-up wait is 12 cycles, the window starts
+0.8 us after the release and the run stops at 4.1 us. In a run to 4.6 us the same deck gave 0.31442 mW
 over this window and 0.31424 mW over slots 1 to 3, and the supply current of single slots
 varied by 0.5%. With the default trtol the run gave 0.31467 mW. The VDDA current differed by
 less than 0.01% and the VDDD current by 1.3% (0.23 uW).

@@ -115,11 +115,11 @@ From `make area` on the drawn blocks (GDS, dummies included):
 | Block | Size (um) | Area (um2) | MIM (um2) | Gate (um2) |
 |---|---|---|---|---|
 | `drusk_ctia` | 100.8 x 133.9 | 13,490 | 1,332 | 960 |
-| `drusk_cds` | 127.0 x 151.5 | 19,252 | 10,290 | 15 |
+| `drusk_cds` | 127.0 x 152.1 | 19,328 | 10,290 | 16 |
 | `drusk_dda` | 95.0 x 61.1 | 5,804 | 128 | 2,273 |
 | `drusk_latch` | 19.3 x 34.5 | 665 | 0 | 78 |
 | `drusk_bias` | 48.6 x 31.2 | 1,519 | 676 | 82 |
-| sum of the blocks | | 40,730 | 12,426 | 3,408 |
+| sum of the blocks | | 40,806 | 12,426 | 3,409 |
 
 The sequencer's routed block (102.75 um square today) and the output buffers are not
 included. The kit's DRC deck recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR),
@@ -196,12 +196,14 @@ The drawn CTIA, CDS bank, DDA, latch and bias, with their sizes in the table of
   lines, with edges of at most 2.3 ns at ss. A heavier line slows the transfer and needs
   a buffer outside the macro.
 - Power-down: raise PD at any time. The bias turns off with its start-up disabled, the
-  analog nodes are clamped, JRST and JTX go high so that the jots stay empty, and the clock
-  reaches only one gate input, so it may keep running. VALID falls with PD.
+  analog nodes are clamped, every plate of the CDS bank is held at VCM, JRST and JTX go high
+  so that the jots stay empty, and the clock reaches only one gate input, so it may keep
+  running. VALID falls with PD.
 - Wake-up: after PD falls, the sequencer synchronises it in two or three cycles, releases
-  JRST and JTX, waits 8 cycles while the bias settles and then runs slots. The first VALID
-  bit arrives 2.50 us after the release (2.53 us in the chain bench at every corner).
-- The first jot's exposure runs from the release to its JTX, about 0.9 us, and not over the
+  JRST and JTX, waits 12 cycles while the bias settles and then runs slots. The first VALID
+  bit arrives 2.70 us after the release (WAKE_US in the chain bench at every corner). Its
+  threshold is that of the later bits, after any power-down (see "First valid bit").
+- The first jot's exposure runs from the release to its JTX, about 1.1 us, and not over the
   power-down time. Later jots are exposed for one slot.
 - The threshold is set by THP - THN alone, through 1 kOhm or less. Noise on the pins adds
   to the read noise divided by about 3 (the preamplifier's threshold pair has a quarter of
