@@ -58,7 +58,7 @@ XMdn BS RDT1 QN VSS sg13_lv_nmos w=1u l=0.13u
 * Every plate is held at VCM in power-down. Left floating, the VO-side plates leak toward the
 * clamped VO and the others toward VCM, so the first sample after a release would start from
 * a charge that depends on how long the power-down lasted.
-XMhar AR PD VCM VSS sg13_lv_nmos w=1u l=0.13u           ; off at Vgs -0.3 V or less, settles 3 pF in ns at ss
+XMhar AR PD VCM VSS sg13_lv_nmos w=1u l=0.13u           ; off at Vgs -0.3 V or less while the channel runs
 XMhas AS PD VCM VSS sg13_lv_nmos w=1u l=0.13u
 XMhbr BR PD VCM VSS sg13_lv_nmos w=1u l=0.13u
 XMhbs BS PD VCM VSS sg13_lv_nmos w=1u l=0.13u

@@ -95,3 +95,9 @@ With every block drawn, the CDS plates turned over and the pins at 5.56 mV (set 
 the revision that sets those pins, plus the ff_wcs corner). k_cds is 0.760 there and
 offset_vo_mv 0.607. This is a new measurement of the same design choice, not a fourth
 attempt.
+
+With every CDS plate held at VCM in power-down and the wake-up wait at 12 cycles (revision
+4c697cc), ff_wcs reads 0.399 e- without mismatch, with k_cds 0.760 and offset_vo_mv 0.608
+(`signoff sim crossed.toml threshold --corner ff_wcs --samples 0`, with `crossed.toml` a
+scratch copy of `signoff/drusk.toml` at that revision plus the ff_wcs corner). This too is a
+new measurement, not an attempt.

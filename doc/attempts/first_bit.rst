@@ -27,6 +27,7 @@ bit stood 0.012 and 0.023 e- (W = 12) or 0.007 and 0.013 e- (W = 14) above the l
 Attempt 3
 ---------
 The design: the hold, the CDS bank redrawn and extracted, and W = 12 in the sequencer and
-the benches, with ``signoff/drusk.toml`` itself. Power-up, long and short power-down read
+the benches, in the ``signoff run`` of CI at revision 4c697cc. Power-up, long and short
+power-down read
 0.505, 0.504 and 0.504 e- at tt, 0.556, 0.556 and 0.557 e- at ss, 0.488, 0.490 and
 0.489 e- at ff, and 0.460, 0.460 and 0.459 e- at ff 0 C. Every row is met.

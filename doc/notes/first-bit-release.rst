@@ -82,8 +82,8 @@ the wake-up's margin. W = 12 gave 0.023 e- with 0.27 us left.
 Result
 ------
 
-Every block from its reduced extraction, CDS bank redrawn with the hold, W = 12, same
-commands:
+Every block from its reduced extraction, CDS bank redrawn with the hold, W = 12, in the
+``signoff run`` of CI at revision 4c697cc:
 
 =============  ======  ========  ========  =========
 Corner         later   power-up  long PD   short PD
@@ -94,6 +94,16 @@ ff             0.488   0.488     0.490     0.489
 ff, 0 C        0.456   0.460     0.460     0.459
 =============  ======  ========  ========  =========
 
-At ff 0 C every plate of pair A sits at 0.400 V through the power-down, and just before the
-first SS, AS and BS read 0.373 V after the long and after the short power-down alike. The
-later bits moved by +0.002 to +0.003 e-, which is the hold switches' junctions on the plates.
+In the long deck at ff 0 C, rerun with ``wrdata``, every plate of pair A sits at 0.400 V
+through the power-down, and just before the first SS, AS and BS read 0.373 V after the long
+and after the short power-down alike. The later bits moved by +0.002 to +0.003 e-.
+
+The chain bench reads 12 of 12 bits, the second release's four and the bright-jot case at
+every corner, with the first valid bit 2.73 us after each release. Without mismatch the
+threshold bench moved by at most 0.003 e-. The 20 mismatch samples of the threshold rows
+moved more (mean 0.476, 0.519 and 0.469 e-, sigma 0.122, 0.114 and 0.139 e-, against
+0.506, 0.548 and 0.495 e- and 0.101, 0.090 and 0.123 e- at fc1136b), because eight more
+devices with mismatch shift the random draws of every device after them in the netlist.
+With ``mm_ok=0`` on the eight hold switches alone, in a scratch copy of the configuration,
+the other devices draw as before: four seeds at ff moved by -0.001 to +0.009 e-, and the 20
+samples at ff gave a mean of 0.498 e- and a sigma of 0.124 e-.

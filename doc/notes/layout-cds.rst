@@ -46,12 +46,15 @@ PCell on VCM, centred under the lines, with XMdp and XMdn on either side. The VO
 transmission gates (XMra1 with XMsa1, XMra2 with XMsa2) are two-finger PCells on VO, and the
 shorting switches XMda1 and XMda2 stand beside them. Plate stripes of XMrb, XMsb and the
 shorting switches join a neighbour's stripe of the same net low in the row, so no CR stub runs
-up beside a CS stub. Every gate is contacted below its channel. XMrp and XMrn share VCM as the
-two fingers of one PCell on the cell's axis.
+up beside a CS stub. The power-down holds stand beyond XMdn, towards the cell's centre: XMhbr
+and XMhbs as two fingers on VCM between BR and BS, then XMhar and XMhas between AR and AS.
+Every gate is contacted below its channel. XMrp and XMrn share VCM as the two fingers of one
+PCell on the cell's axis.
 
 A channel of Metal3 tracks joins the switches to a row of phase buffers and the DDA gate reset
-below it. The gate tracks lie next to the switch row, those of the two pairs at the same
-heights, each in its own half. Below them QP and QN run over the same span between VSS and
+below it. PD takes the top track, next to the holds of both pairs, and comes down to the
+gate reset's PD input on Metal4 and Metal2. The gate tracks lie below it, those of the two
+pairs at the same heights, each in its own half. Below them QP and QN run over the same span between VSS and
 VCM, with 1 um spaces, then VO, QR and VDDA. See ``doc/notes/layout-cds-split.rst`` and
 ``doc/notes/layout-cds-transfer.rst`` for the reasons.
 

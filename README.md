@@ -24,49 +24,64 @@ preamplifier (DDA) and a StrongARM latch.
 Every block is drawn, and the sign-off configuration simulates each from a reduced copy of
 its C-only extraction; only the output buffers and the sequencer's kit cells stay netlists
 (sign-off therefore labels the whole-channel rows "met on the schematic"). The figures come
-from the `signoff run` of CI on a clean clone at revision fc1136b, which ended SIGNOFF PASS
-for all six configurations, with every figure equal to those of the CI runs at 5bbc636 and
-f1fa560. The model figures come from the model bench in the same run. The
+from the `signoff run` of CI on a clean clone at revision 4c697cc, which ended SIGNOFF PASS
+for all six configurations. The model figures come from the model bench in the same run. The
 datasheet is `doc/datasheet.md`.
 
 | Row | Limit | tt | ss | ff | tt model | ss model | ff model | Status |
 |---|---|---|---|---|---|---|---|---|
 | correct_bits_tt, correct_bits | 12 of 12 | 12 | 12 | 12 | | | | met |
 | bright_jots (project row) | 3 of 3 | 3 | 3 | 3 | | | | met |
-| wakeup | at most 3.0 us | 2.53 | 2.53 | 2.53 | | | | met |
-| threshold_mean, 20 samples | 0.4 to 0.6 e- | 0.506 | 0.548 | 0.495 | 0.466 | 0.505 | 0.474 | met |
-| threshold_sigma, 20 samples | at most 0.15 e- | 0.101 | 0.090 | 0.123 | | | | met |
+| wakeup | at most 3.0 us | 2.73 | 2.73 | 2.73 | | | | met |
+| threshold_mean, 20 samples | 0.4 to 0.6 e- | 0.476 | 0.519 | 0.469 | 0.465 | 0.505 | 0.475 | met |
+| threshold_sigma, 20 samples | at most 0.15 e- | 0.122 | 0.114 | 0.139 | | | | met |
 | noise (estimate) | at most 0.2 e- | 0.151 | 0.127 | 0.180 | 0.151 | 0.127 | 0.180 | met |
 | pd_current | at most 2 uA | | | 1.15 | | | | met |
-| active_power | at most 0.55 mW | 0.466 | | | | | | met |
+| active_power | at most 0.55 mW | 0.465 | | | | | | met |
 | ctia_pm_amplify | at least 60 deg | 109.6 | 124.0 | 110.2 | | | | met |
-| ctia_pm_reset | at least 60 deg | 70.7 | 78.1 | 68.4 | | | | met |
+| ctia_pm_reset | at least 60 deg | 70.6 | 77.9 | 68.4 | | | | met |
 | bias_startup | at most 1.0 us | 0.50 | 0.67 | 0.42 | | | | met |
-| model_agreement | at most 0.05 e- | | | | 0.034 | 0.027 | 0.018 | met |
-| model_threshold (project row) | 0.4 to 0.6 e- | | | | 0.466 | 0.505 | 0.474 | met |
+| model_agreement | at most 0.05 e- | | | | 0.035 | 0.027 | 0.020 | met |
+| model_threshold (project row) | 0.4 to 0.6 e- | | | | 0.465 | 0.505 | 0.475 | met |
 
-The stretch rows are missed: threshold sigma 0.101 and 0.123 e- at tt and ff (at most 0.1),
-and noise 0.151 and 0.180 e- at tt and ff (at most 0.14). The model's threshold
+The first valid bit after a release has project rows of its own, with the specification's
+limits for the mean threshold, each on the channel without mismatch, at tt, ss and ff and
+at ff devices at 1.32 V and 0 C (`doc/notes/first-bit-release.rst`):
+
+| Row | Limit | tt | ss | ff | ff, 0 C | Status |
+|---|---|---|---|---|---|---|
+| first_bit_power_up, PD released 0.5 us after the supplies come up | 0.4 to 0.6 e- | 0.505 | 0.556 | 0.488 | 0.460 | met |
+| first_bit_long_pd, after a power-down settled to its leakage levels | 0.4 to 0.6 e- | 0.504 | 0.556 | 0.490 | 0.460 | met |
+| first_bit_short_pd, after 450 ns of power-down entered mid-slot | 0.4 to 0.6 e- | 0.504 | 0.557 | 0.489 | 0.459 | met |
+
+The later bits of the same pair read 0.496, 0.535, 0.488 and 0.456 e- in the same runs.
+
+The stretch rows are missed: threshold sigma 0.122, 0.114 and 0.139 e- (at most 0.1), and
+noise 0.151 and 0.180 e- at tt and ff (at most 0.14). The model's threshold
 (model_threshold_e) is that of its nominal channel, and model_agreement holds it to the
-channel's threshold without mismatch at the same corner (0.500, 0.532 and 0.492 e-). Every
+channel's threshold without mismatch at the same corner (0.500, 0.532 and 0.495 e-). Every
 one of the 60 threshold samples gave a figure without a retry.
 
-Against the revision before every block was drawn (CTIA and CDS bank drawn, pins at 5.9 mV),
-the mean moved from 0.514, 0.556 and 0.498 e- to 0.506, 0.548 and 0.495 e-, and the sigma
-from 0.115, 0.106 and 0.134 e- to 0.101, 0.090 and 0.123 e-. The two sets of 20 samples
-draw their mismatch in different netlists, so a sigma moves by up to about 0.02 e- between
-them without any change of design. The ff sigma still sits at the edge of the 0.12 e- that
-we aim at. `doc/notes/threshold-spread.rst` splits it by source: three quarters of its
-variance is the DDA's signal pair, whose offset reaches the threshold divided by k.
+Against the CI run at fc1136b, the mean moved from 0.506, 0.548 and 0.495 e- to 0.476, 0.519
+and 0.469 e-, and the sigma from 0.101, 0.090 and 0.123 e- to 0.122, 0.114 and 0.139 e-. The
+circuit moved little: without mismatch the threshold moved by at most 0.003 e-, and with
+the eight plate-hold switches' own mismatch switched off (`mm_ok=0`), the other devices
+draw what they drew before and the 20 samples at ff give a mean of 0.498 e- and a sigma of
+0.124 e- (`signoff sim` on a scratch copy of the configuration). Eight more devices with
+mismatch shift the random draws of every device after them in the netlist, so this run's
+20 samples are a new draw. The ff sigma is now above the 0.12 e- that we aim at, within the
+specification's 0.15 e-. `doc/notes/threshold-spread.rst` splits it by source: three
+quarters of its variance is the DDA's signal pair, whose offset reaches the threshold
+divided by k.
 
 The sequencer's rows, from the same CI run:
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| logic_bench | 0 failures | 0 (WAIT 8 to 14 on the RTL, 8 on the kit-cell netlist) | met |
+| logic_bench | 0 failures | 0 (WAIT 8 to 14 on the RTL, 12 on the kit-cell netlist) | met |
 | logic_reset | 0 unknown outputs | 0 (RTL and kit-cell netlist) | met |
-| flow_setup_slack | at least 0 ns | 4.42 ns (slow corner) | met |
-| flow_hold_slack | at least 0 ns | 0.12 ns (fast corner) | met |
+| flow_setup_slack | at least 0 ns | 4.41 ns (slow corner) | met |
+| flow_hold_slack | at least 0 ns | 0.11 ns (fast corner) | met |
 | flow_violations | 0 | 0 | met |
 
 Each drawn block's configuration of kind analog passes with zero DRC errors, an LVS match
@@ -76,9 +91,9 @@ as schematics:
 | Configuration | Row | tt | ss | ff |
 |---|---|---|---|---|
 | `drusk_ctia` | ctia_pm_reset (at least 60 deg) | 72.3 | 80.9 | 69.9 |
-| `drusk_cds` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.487 | 0.501 | 0.473 |
-| `drusk_dda` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.460 | 0.473 | 0.433 |
-| `drusk_latch` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.466 | 0.467 | 0.441 |
+| `drusk_cds` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.489 | 0.501 | 0.469 |
+| `drusk_dda` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.460 | 0.473 | 0.434 |
+| `drusk_latch` | threshold_mean_nominal (0.4 to 0.6 e-) | 0.467 | 0.467 | 0.440 |
 | `drusk_bias` | bias_startup (at most 1.0 us) | 0.50 | 0.67 | 0.42 |
 
 The CTIA's and the CDS bank's rows are locked; the DDA's, the latch's and the bias's copy the
@@ -89,22 +104,23 @@ dda_pins_swapped (the preamp's threshold pair on the opposite pins, drawn as suc
 model_threshold, and seq_ss_overlap (the signal sample one cycle too long) by logic_bench.
 
 The pins are set to 5.56 mV from the channel's threshold without mismatch at tt (0.500 e-).
-Outside the sign-off corners, ff devices with wcs passives read 0.397 e- without mismatch,
+Outside the sign-off corners, ff devices with wcs passives read 0.399 e- without mismatch,
 below 0.4 e-, and stand on the pending list after three recorded attempts
 (`doc/attempts/crossed_ff_wcs.rst`, `doc/notes/crossed-corners.rst`). The noise estimate at
 ff stays above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the input pair's flicker
 noise leads what is left.
 
 CPU time of each bench in that CI run on this 8-core machine, read from the run folders'
-file times with one thread an ngspice run and every core busy: chain 15.6 min a corner,
-threshold 89 s a sample (60 samples, 89 min), power 11.4 min, pd 6.4 min, model 3.4 min and
-model_channel 2.0 min a corner, flow 2.4 min, seq 30 s, and loop, noise and startup about
-15 s a corner. The faults took about 4 CPU-min, each rebuilding and extracting its drawn
-block. The configurations of the drawn blocks took 23.5 CPU-min together (DDA 7.9, CDS bank
-5.0, latch 4.8, CTIA 4.0, bias 1.8), each simulating Magic's own extraction. The whole
-`.ci/run`, build and unit tests included, took 194.7 CPU-min (11,572 s user and 110 s
-system) and 39.5 minutes: within the plan's 200 CPU-min, but above the 30 minutes that it
-aims at, because the channel's sign-off alone runs about 30 minutes.
+file times with one thread an ngspice run and every core busy: chain 13.9 min a corner,
+threshold 81 s a sample (60 samples, 81 min), power 9.4 min, pd 3.7 min, model 3.1 min and
+model_channel 1.7 min a corner, first_bit 83 s a corner (four corners), flow 2.1 min, seq
+26 s, and loop, noise and startup about 13 s a corner. The faults took 3.7 CPU-min, each
+rebuilding and extracting its drawn block. The configurations of the drawn blocks took about
+17.5 CPU-min together, DRC included (DDA 5.6, CDS bank 3.4, latch 3.4, CTIA 3.4, bias 1.7),
+each simulating Magic's own extraction. The whole `.ci/run`, build and unit tests included,
+took 173.6 CPU-min (10,321 s user and 97 s system) and 33.0 minutes: within the plan's
+200 CPU-min, and above the 30 minutes that it aims at, because the channel's sign-off alone
+runs about 24 minutes.
 
 ## Commands
 
@@ -257,6 +273,7 @@ maximum step and prints timestep_retries (`doc/notes/timestep-retry.rst`).
 |---|---|---|
 | chain | whole macro with the sequencer in co-simulation; PD with photocurrent, release, 12 jots of 0, 1, 2 e-, then a second power-down and a release whose first jots hold 1, 2, 0, 1 e-, then a 1 e- jot followed by 40 e- that arrive during its signal sample, and an empty jot | correct_bits, wake_us, correct2, bright_correct |
 | threshold | the five blocks with bench-driven phases, one transient a sample from a supply ramp: a warm-up slot, 0.25 and 0.75 e- on each half, the preamp output before each strobe, then six slots that bisect THP - THN with the DDA gates on VCM to find the trip of the channel's own latch at the 1 us strobe interval | threshold_e (the half chosen by the seed's parity), both halves, split_e, k_cds, offset_vo_mv |
+| first_bit | the five blocks with bench-driven phases and PD, the power-down and wake-up as the sequencer drives them: a release from the operating point in power-down, later reads of 1 e- and 0 e- on pair A, 450 ns of power-down entered mid-slot and a second release, then in a second transient a release 0.5 us after a supply ramp; jot 0 is empty after each release | first_power_up_e, first_long_pd_e, first_short_pd_e (the first valid bit), later_e, q_vcm_pd_fc |
 | noise | .noise of the sampling configuration (CTIA into CS, VCM at its port limit) through the CDS transfer, of the read configuration (a CDS pair on the DDA), and of the latch in its integration window, referred to electrons | noise_e and its parts |
 | power | whole macro with the sequencer as kit cells, three slot lengths from 0.8 us after the release | power_mw |
 | pd | whole macro in power-down with the clock running, sequencer as kit cells | idd_ua |
@@ -264,7 +281,7 @@ maximum step and prints timestep_retries (`doc/notes/timestep-retry.rst`).
 | startup | bias after PD release and after a 10 us supply ramp, settling to 0.05% | start_us |
 | model | the channel model's block simulations at the corner (the noise bench's column, sampling and read configurations, the read configuration with the pins at zero, the latch trip behind the preamp's output impedance, the offset terms), then the threshold bench's transient without mismatch | threshold_error_e, model_threshold_e, the block figures and the threshold's shares |
 | model_channel | the model's block simulations alone | model_threshold_e and the block figures |
-| seq | Icarus testbench around a reference model of the slot timing, power-down and wake-up, WAIT 8 to 14 on the RTL and 8 on the kit-cell netlist, and a reset test on both | failures, reset_unknowns |
+| seq | Icarus testbench around a reference model of the slot timing, power-down and wake-up, WAIT 8 to 14 on the RTL and 12 on the kit-cell netlist, and a reset test on both | failures, reset_unknowns |
 | flow | the sequencer through the kit's stock OpenROAD flow, then timed at the slow and fast Liberty corners one at a time with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 
 Benches without rows, run by `signoff sim signoff/drusk.toml BENCH --corner C`:
@@ -326,7 +343,7 @@ of the other blocks.
 `bench/seq_tb.sv` checks every output of the sequencer on every clock and PD edge against
 a reference model of the slot table, over 62 fixed-seed power-down episodes a run (PD in
 the synchroniser, in the wait and mid-slot, short pulses, releases with the clock high and
-low), for every WAIT from 8 to 14 on the RTL and for WAIT 8 on the kit-cell netlist.
+low), for every WAIT from 8 to 14 on the RTL and for WAIT 12 on the kit-cell netlist.
 `bench/seq_reset_tb.sv` counts unknown outputs after PD, with the clock and CMP unknown
 before it. A release of PD while CLK is high resolves differently in the two views
 (`doc/notes/seq-release-edge.rst`), and the testbench accepts either outcome there.

@@ -67,41 +67,64 @@ Figures are the worst of each bench's runs at the corner, or the mean and sigma 
 mismatch samples where the row says so. The corners are tt (1.2 V, 27 C), ss (1.08 V,
 0 C, wcs passives) and ff (1.32 V, 85 C, bcs passives). Every block is drawn and simulated
 from a reduced copy of its C-only extraction (`doc/notes/reduced-extraction.rst`), in the
-`signoff run signoff/drusk.toml` of CI at revision fc1136b (every figure equal to the CI run
-at 5bbc636, which made the curves below). The model columns come from the
-channel model (`drusk/model.py`) in the same run.
+`signoff run signoff/drusk.toml` of CI at revision 4c697cc. The model columns come from the
+channel model (`drusk/model.py`) in the same run, and so do the threshold and noise curves
+below.
 
 | Row | Limit | tt | ss | ff | tt model | ss model | ff model |
 |---|---|---|---|---|---|---|---|
 | Correct bits, 0, 1, 2 e- over 12 jots | 12 of 12 | 12 | 12 | 12 | | | |
 | Bright-jot case | 3 of 3 | 3 | 3 | 3 | | | |
-| Mean threshold (e-) | 0.4 to 0.6 | 0.506 | 0.548 | 0.495 | 0.466 | 0.505 | 0.474 |
-| Threshold sigma (e-) | at most 0.15 | 0.101 | 0.090 | 0.123 | | | |
+| Mean threshold (e-) | 0.4 to 0.6 | 0.476 | 0.519 | 0.469 | 0.465 | 0.505 | 0.475 |
+| Threshold sigma (e-) | at most 0.15 | 0.122 | 0.114 | 0.139 | | | |
 | Noise, estimate from .noise (e- rms) | at most 0.2 | 0.151 | 0.127 | 0.180 | 0.151 | 0.127 | 0.180 |
-| First valid bit after PD release (us) | at most 3.0 | 2.53 | 2.53 | 2.53 | | | |
+| First valid bit after PD release (us) | at most 3.0 | 2.73 | 2.73 | 2.73 | | | |
 | Power-down current (uA) | at most 2.0 | | | 1.15 | | | |
-| Active power (mW) | at most 0.55 at tt | 0.466 | see below | 0.799 | | | |
+| Active power (mW) | at most 0.55 at tt | 0.465 | see below | 0.798 | | | |
 | CTIA phase margin, amplify (deg) | at least 60 | 109.6 | 124.0 | 110.2 | | | |
-| CTIA phase margin, reset (deg) | at least 60 | 70.7 | 78.1 | 68.4 | | | |
+| CTIA phase margin, reset (deg) | at least 60 | 70.6 | 77.9 | 68.4 | | | |
 | Bias start-up (us) | at most 1.0 | 0.50 | 0.67 | 0.42 | | | |
-| Model against transistors (e-) | at most 0.05 | | | | 0.034 | 0.027 | 0.018 |
+| Model against transistors (e-) | at most 0.05 | | | | 0.035 | 0.027 | 0.020 |
 
 The model's mean threshold is its nominal channel, and the transistors' figure that it is
 held to is the channel's threshold without mismatch at the same corner (0.500, 0.532 and
-0.492 e-). The sequencer meets its own rows at every corner that it is timed at (setup
-slack 4.42 ns, hold slack 0.12 ns with a 5% derate, routed without violations).
+0.495 e-). The sequencer meets its own rows at every corner that it is timed at (setup
+slack 4.41 ns, hold slack 0.11 ns with a 5% derate, routed without violations).
 
-The active power at tt is the power bench's row: 442 uW from VDDA, 18 uW from VDDD and 6 uW
-of column current, 466 pJ a bit. At ff the same bench reads 0.799 mW (761, 29 and 10 uW),
-799 pJ a bit (`signoff sim signoff/drusk.toml power --corner ff` at revision f1fa560). At ss
-it gave no figure: the transient stops with "timestep too small" at node vdda during the
+The 20 mismatch samples of this run are a new draw: eight devices were added to the CDS
+bank, which shifts the random draws of every device after them. With those eight devices'
+own mismatch switched off, the other devices draw as before, and the ff samples give a mean
+of 0.498 e- and a sigma of 0.124 e- against 0.495 and 0.123 e- before the change.
+
+The active power at tt is the power bench's row: 441 uW from VDDA, 18 uW from VDDD and 6 uW
+of column current, 465 pJ a bit. At ff the same bench reads 0.798 mW (760, 28 and 10 uW),
+798 pJ a bit (`signoff sim signoff/drusk.toml power --corner ff` at revision 4c697cc). At ss
+it gave no figure at revision f1fa560, and it was not run again: the transient stops with "timestep too small" at node vdda during the
 wake-up (at 0.68 us), also with half the step, with a 1e12 ohm rshunt, and with PD released
 0.8 us later. The active power at ss is therefore not stated.
 
 At ff devices with wcs passives, 1.32 V and 85 C, outside the three corners above, the
-nominal threshold is 0.397 e-, below the 0.4 e- of the specification. The jot's
+nominal threshold is 0.399 e-, below the 0.4 e- of the specification. The jot's
 floating-diffusion leakage sets that figure, three attempts did not lift it without moving
 ss above 0.6 e-, and the row stands open (`doc/attempts/crossed_ff_wcs.rst`).
+
+### First valid bit
+
+The bit that VALID first marks after a release of PD is read at the threshold of the later
+bits, whatever the power-down's length. In power-down every CDS plate is held at VCM, and
+the sequencer waits 12 cycles after its synchroniser, so the bias has settled when slot 0
+starts. From the first_bit bench in the CI run at revision 4c697cc, on the channel without
+mismatch:
+
+| Case | Limit | tt | ss | ff | ff, 1.32 V, 0 C |
+|---|---|---|---|---|---|
+| PD released 0.5 us after the supplies come up (e-) | 0.4 to 0.6 | 0.505 | 0.556 | 0.488 | 0.460 |
+| after a power-down settled to its leakage levels (e-) | 0.4 to 0.6 | 0.504 | 0.556 | 0.490 | 0.460 |
+| after 450 ns of power-down entered mid-slot (e-) | 0.4 to 0.6 | 0.504 | 0.557 | 0.489 | 0.459 |
+| later bits of the same pair (e-) | | 0.496 | 0.535 | 0.488 | 0.456 |
+
+The threshold of a read is where the preamplifier output before its strobe, linear in
+charge, reaches zero, with the slope of the pair's later reads of 1 e- and 0 e-.
 
 ## Array figures
 
@@ -152,6 +175,11 @@ to VCM (under 10 nA). On THP and THN the threshold pair kicks back at the strobe
 both pins to within 15%, so a shared pair of pins needs at most 1 kOhm/N, and the difference
 THP - THN must settle within the 900 ns between strobes.
 
+Entering power-down mid-slot, one macro draws 84 to 145 fC from VCM over the 450 ns that
+follow, while the CDS plates settle to VCM (first_bit bench, q_vcm_pd_fc at tt, ss, ff and
+ff 0 C, CI run at revision 4c697cc). The plates stay there until the release, so a shared
+VCM sees that charge once a power-down, not once a slot.
+
 ### Supply steps
 
 The same bench steps VDDA by 10 mV at cycle 12 of slot 4, between that slot's R and S
@@ -166,7 +194,7 @@ drifts, between one reset and the next, cancel in the CDS.
 ![Threshold over mismatch](datasheet_threshold.png)
 
 The threshold of 20 mismatch samples at each corner, with the pins at 5.56 mV (every block
-drawn, CI run at revision 5bbc636). The grey band is the specification's 0.4 to 0.6 e-.
+drawn, CI run at revision 4c697cc). The grey band is the specification's 0.4 to 0.6 e-.
 
 ![Noise density](datasheet_noise.png)
 
@@ -201,7 +229,7 @@ The drawn CTIA, CDS bank, DDA, latch and bias, with their sizes in the table of
   running. VALID falls with PD.
 - Wake-up: after PD falls, the sequencer synchronises it in two or three cycles, releases
   JRST and JTX, waits 12 cycles while the bias settles and then runs slots. The first VALID
-  bit arrives 2.70 us after the release (WAKE_US in the chain bench at every corner). Its
+  bit arrives 2.70 us after the release (2.73 us in the chain bench at every corner). Its
   threshold is that of the later bits, after any power-down (see "First valid bit").
 - The first jot's exposure runs from the release to its JTX, about 1.1 us, and not over the
   power-down time. Later jots are exposed for one slot.
