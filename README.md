@@ -242,7 +242,8 @@ holds jot k-1 for the quantizer, and the pairs swap at each slot boundary.
 
 DOUT carries jot k from the start of slot k + 2. After PD falls, PD is synchronised in two
 or three cycles, JRST and JTX are released, the sequencer waits W = 12 cycles while the bias
-settles and then runs slots, so the first VALID bit arrives 2.70 us after the release.
+settles and then runs slots, so the first VALID bit arrives 2.70 us after the release (the
+co-simulation and kit-cell views agree within 0.3 ns in `make seq-smoke`).
 Jot 0's exposure runs from the release to its JTX, about 1.1 us. In power-down every CDS
 plate is held at VCM, so the first valid bit after a release has the threshold of the later
 bits whatever the power-down's length (`doc/notes/first-bit-release.rst`).
