@@ -83,6 +83,9 @@ def test_wake_up_wait_is_the_sequencer_default():
         "mk/seq.mk": r"^SEQ_WAIT \?= (\d+)$",
         "flow/config.mk": r"VERILOG_TOP_PARAMS = WAIT (\d+)$",
         "bench/seq.py": r"^SYNTHESIS_WAIT = (\d+)$",
+        "bench/seq_tb.sv": r"parameter int WAIT = (\d+);",
+        "bench/seq_smoke_cosim.sp": r"^let e_slot0 = e_release \+ (\d+) \* 50n$",
+        "bench/seq_smoke_cells.sp": r"^let e_slot0 = e_release \+ (\d+) \* 50n$",
     }
     for path, pattern in found.items():
         match = re.search(pattern, (root / path).read_text(), re.M)
