@@ -7,8 +7,10 @@ repairs were reviewed by hand before they were made (D1 to D5). After the specif
 met, the channel was read as one macro of an array (E1 to E6), and the plan of the next steps
 was read against the kit's MIM rules and the flow (F1 to F5). A first valid bit after a
 release then missed the threshold limits, a case that the review of the low-power CTIA had
-named (G2). Each row names the case that failed, how bad it was, what the design does about it, and the bench or run that shows it. "Open" means the fix is in the design but
-the covering figure does not meet its target yet; the pending list carries it.
+named (G2). A reading of the documents against the sequencer found two gaps in what an
+integrator is told (H1). Each row names the case that failed, how bad it was, what the
+design does about it, and the bench or run that shows it. "Open" means the fix is in the
+design but the covering figure does not meet its target yet, and the pending list carries it.
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +276,9 @@ the covering figure does not meet its target yet; the pending list carries it.
        CS to VCM while SR is closed waits for the low-power CTIA.
      - first_bit bench and rows at tt, ss, ff and ff 0 C;
        ``doc/notes/first-bit-release.rst``.
+   * - H1
+     - Jot 0's exposure was timed from the release, not from the fall of JTX, and PD, the
+       sequencer's only reset, was not required high at power-up.
+     - misleads integration
+     - Both stated in the ports tables and the integration section.
+     - ``make seq-smoke`` (JTX edges); ``bench/seq_reset_tb.sv``.

@@ -161,7 +161,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list
 | VCM | analog in | 0.40 V reference; source impedance at most 100 ohm, noise at most 5 nV/rtHz from 1 kHz to 100 MHz |
 | THP, THN | analog in | threshold pins, centred on VCM; THP - THN = 5.56 mV sets 0.5 e- at tt |
 | CLK | digital in | 20 MHz clock, 20 cycles per jot |
-| PD | digital in | power-down, active high, asynchronous; it also resets the sequencer |
+| PD | digital in | power-down, active high and asynchronous. It is the sequencer's only reset and must be high while VDDA and VDDD come up |
 | JRST, JTX | digital out | jot reset and transfer gate timing, 1.2 V CMOS from VDDD, both high in power-down. Each drives up to 1 pF (one cluster's gate lines) with 10 to 90% edges of at most 2.3 ns at ss |
 | DOUT | digital out | the bit, registered once per jot, two slots after its jot was sampled |
 | VALID | digital out | high while DOUT holds a bit of a complete readout |
@@ -244,9 +244,11 @@ DOUT carries jot k from the start of slot k + 2. After PD falls, PD is synchroni
 or three cycles, JRST and JTX are released, the sequencer waits W = 12 cycles while the bias
 settles and then runs slots, so the first VALID bit arrives 2.70 us after the release (the
 co-simulation and kit-cell views agree within 0.3 ns in `make seq-smoke`).
-Jot 0's exposure runs from the release to its JTX, about 1.1 us. In power-down every CDS
-plate is held at VCM, so the first valid bit after a release has the threshold of the later
-bits whatever the power-down's length (`doc/notes/first-bit-release.rst`).
+While JRST and JTX are both high the jot is held empty, so jot 0's exposure runs from the
+fall of JTX, two or three cycles after the release, to its JTX 20 cycles later (1.0 us). In
+power-down every CDS plate is held at VCM, so the first valid bit after a release has the
+threshold of the later bits whatever the power-down's length
+(`doc/notes/first-bit-release.rst`).
 
 JTX lasts one cycle, so the CTIA has 400 ns from the end of JTX to the end of SS to recover
 from the clipping that the transfer gate's feedthrough causes on the column. Each sampling

@@ -21,7 +21,7 @@ transfer gates, so one macro serves one cluster of jots read in turn.
 | VCM | analog in | 0.40 V reference, at most 100 ohm and 5 nV/rtHz from 1 kHz to 100 MHz |
 | THP, THN | analog in | threshold pins centred on VCM, driven through at most 1 kOhm |
 | CLK | digital in | 20 MHz clock, 20 cycles a jot |
-| PD | digital in | power-down, active high and asynchronous; it also resets the sequencer |
+| PD | digital in | power-down, active high and asynchronous. It is the sequencer's only reset and must be high while VDDA and VDDD come up |
 | JRST, JTX | digital out | jot reset and transfer gates, 1.2 V CMOS from VDDD, high in power-down |
 | DOUT | digital out | the bit, registered once a jot |
 | VALID | digital out | high while DOUT holds the bit of a complete readout |
@@ -223,16 +223,19 @@ The drawn CTIA, CDS bank, DDA, latch and bias, with their sizes in the table of
 - JRST and JTX are driven from VDDD by buffers sized for 1 pF each, one cluster's gate
   lines, with edges of at most 2.3 ns at ss. A heavier line slows the transfer and needs
   a buffer outside the macro.
-- Power-down: raise PD at any time. The bias turns off with its start-up disabled, the
-  analog nodes are clamped, every plate of the CDS bank is held at VCM, JRST and JTX go high
-  so that the jots stay empty, and the clock reaches only one gate input, so it may keep
+- Power-down: PD must be high while VDDA and VDDD come up, because it is the sequencer's
+  only reset. With PD low the flops, VALID among them, start in any state. After that, PD
+  may be raised at any time. The bias turns off with its start-up disabled, the analog
+  nodes are clamped, every plate of the CDS bank is held at VCM, JRST and JTX go high so
+  that the jots stay empty, and the clock reaches only one gate input, so it may keep
   running. VALID falls with PD.
 - Wake-up: after PD falls, the sequencer synchronises it in two or three cycles, releases
   JRST and JTX, waits 12 cycles while the bias settles and then runs slots. The first VALID
   bit arrives 2.70 us after the release (2.73 us in the chain bench at every corner). Its
   threshold is that of the later bits, after any power-down (see "First valid bit").
-- The first jot's exposure runs from the release to its JTX, about 1.1 us, and not over the
-  power-down time. Later jots are exposed for one slot.
+- The first jot's exposure runs from the fall of JTX, two or three cycles after the
+  release, to its JTX 20 cycles later (1.0 us), and not over the power-down time. The jot
+  is held empty while JRST and JTX are both high. Later jots are exposed for one slot.
 - The threshold is set by THP - THN alone, through 1 kOhm or less. Noise on the pins adds
   to the read noise divided by about 3 (the preamplifier's threshold pair has a quarter of
   the signal pair's gm).
