@@ -120,7 +120,9 @@ rebuilding and extracting its drawn block. The configurations of the drawn block
 each simulating Magic's own extraction. The whole `.ci/run`, build and unit tests included,
 took 173.6 CPU-min (10,321 s user and 97 s system) and 33.0 minutes: within the plan's
 200 CPU-min, and above the 30 minutes that it aims at, because the channel's sign-off alone
-runs about 24 minutes.
+runs about 24 minutes. Two later runs of the same benches, at c8b637e and d21d503, took
+164.0 and 193.3 CPU-min (32.4 and 37.4 minutes), so the margin to the 200 CPU-min budget
+varies from run to run and is small.
 
 ## Commands
 
