@@ -19,8 +19,7 @@ PINS = {"vcm": "vvcm", "thp": "vthp", "thn": "vthn"}
 
 
 def sample_times(slot):
-    t0 = phases.slot_start(slot, FIRST)
-    return tuple(t0 + (phases.SLOT_PHASES[p][1] + 1) * phases.CYCLE - 2e-9 for p in ("sr", "ss"))
+    return tuple(t - 2e-9 for t in phases.sample_ends(phases.slot_start(slot, FIRST)))
 
 
 def deck(vdd):

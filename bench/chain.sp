@@ -7,8 +7,10 @@
 * PD released at trel1, raised again at tpd2 and released at trel2. Photocurrent falls on the
 * jot during both power-down intervals and must not reach the first valid bit.
 .param trel1=1.5u tpd2=16.5u trel2=17.5u
-* first sampling slot after each release: two to three cycles of synchroniser and W = 12
-.param slot1={trel1 + 750n} slot2={trel2 + 750n}
+* Each release falls half a cycle before a clock edge, and slot 0 starts 2 + W cycles after
+* that edge. slot1 and slot2 lie half a cycle later, in the middle of slot 0's first cycle.
+.param wake_wait=12
+.param slot1={trel1 + (wake_wait + 3) * 50n} slot2={trel2 + (wake_wait + 3) * 50n}
 
 * SUPPLIES
 * Each supply pin sees 2 ohm and 100 pF of the chip's decoupling.

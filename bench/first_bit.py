@@ -25,16 +25,12 @@ SHORT_AT = 6                     # slot that PD interrupts
 AFTER = [(0, "a", 0.0), (1, "b", 0.0)]    # slots after each release that is judged
 
 
-def strobe(slot_start):
-    return slot_start + phases.SLOT_PHASES["latch"][0] * phases.CYCLE
-
-
 def read_measures(label, slot_start):
     """Preamp output before the strobe and the decision after it, and VO at the ends of the
     reset and signal samples of the slot before, in which pair A sampled the jot."""
-    t = strobe(slot_start)
+    t = phases.strobe(slot_start)
     sampled = slot_start - phases.SLOT_CYCLES * phases.CYCLE
-    t_r, t_s = (sampled + (phases.SLOT_PHASES[p][1] + 1) * phases.CYCLE - 2e-9 for p in ("sr", "ss"))
+    t_r, t_s = (end - 2e-9 for end in phases.sample_ends(sampled))
     return [f"meas tran y_{label} find dap at={t - 2e-9:.6g}",
             f"meas tran c_{label} find v(cmp) at={t + 45e-9:.6g}",
             f"meas tran vr_{label} find v(vo) at={t_r:.6g}",
@@ -74,7 +70,7 @@ def long_deck(vdd):
              "short": phases.slot_start(1, again)}
     # charge that the macro draws from VCM while PD holds the plates, positive into the macro
     vcm = [f"meas tran q_vcm_pd integ i(vvcm) from={pd_start:.6g} to={pd_start + SHORT_PD:.6g}"]
-    return "\n".join(lines + control(reads, strobe(reads["short"]) + 50e-9, vcm)) + "\n"
+    return "\n".join(lines + control(reads, phases.strobe(reads["short"]) + 50e-9, vcm)) + "\n"
 
 
 def power_up_deck(vdd):
@@ -87,7 +83,7 @@ def power_up_deck(vdd):
                            channel.generation_pwl(AFTER, first), pd=phases.pwl([(0.0, release)], vdd))
     lines += channel.phase_sources(spans, vdd)
     reads = {"up": phases.slot_start(1, first)}
-    return "\n".join(lines + control(reads, strobe(reads["up"]) + 50e-9)) + "\n"
+    return "\n".join(lines + control(reads, phases.strobe(reads["up"]) + 50e-9)) + "\n"
 
 
 def figures(logs, vdd):

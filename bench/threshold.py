@@ -37,13 +37,12 @@ AGREEMENT_MARGIN = 1e-3          # a read this far from the trip must be decided
 
 
 def strobe_time(slot):
-    return phases.slot_start(slot, FIRST) + phases.SLOT_PHASES["latch"][0] * phases.CYCLE
+    return phases.strobe(phases.slot_start(slot, FIRST))
 
 
 def sample_ends(read_slot):
     """End of SR and of SS of the jot that is read in read_slot."""
-    t0 = phases.slot_start(read_slot - 1, FIRST)
-    return tuple(t0 + (phases.SLOT_PHASES[p][1] + 1) * phases.CYCLE for p in ("sr", "ss"))
+    return phases.sample_ends(phases.slot_start(read_slot - 1, FIRST))
 
 
 def phase_spans():

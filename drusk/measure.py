@@ -22,9 +22,7 @@ def threshold_from_two(charge_low, output_low, charge_high, output_high, output_
     if charge_high <= charge_low:
         raise MeasureError("threshold: the two charges must be given low first and differ")
     slope = (output_high - output_low) / (charge_high - charge_low)
-    if slope <= 0:
-        raise MeasureError(f"threshold: preamp output falls with charge (slope {slope:.3g} V/e-)")
-    return charge_low + (output_trip - output_low) / slope
+    return charge_low + threshold_from_slope(output_low, slope, output_trip)
 
 
 def threshold_from_slope(output_zero, slope, output_trip=0.0):

@@ -26,6 +26,16 @@ def slot_start(slot, first=0.0):
     return first + slot * SLOT_CYCLES * CYCLE
 
 
+def strobe(start):
+    """Rise of LATCH in the slot that starts at start."""
+    return start + SLOT_PHASES["latch"][0] * CYCLE
+
+
+def sample_ends(start):
+    """Ends of SR and of SS in the slot that starts at start."""
+    return tuple(start + (SLOT_PHASES[phase][1] + 1) * CYCLE for phase in ("sr", "ss"))
+
+
 def pulses(slots, first=0.0):
     """High intervals of every block phase over a list of (slot, sampling pair) entries."""
     out = {name: [] for name in ("jrst", "jtx", "rst", "qrst", "latch",

@@ -26,6 +26,17 @@ def test_sampling_windows_clear_of_disturbing_edges():
     assert ss_stop <= latch_start - phases.CYCLE + 1e-15
 
 
+def test_strobe_and_sample_ends_fall_on_the_phase_edges():
+    start = phases.slot_start(3, 1e-6)
+    spans = phases.pulses([(3, "a")], 1e-6)
+    assert phases.strobe(start) == pytest.approx(spans["latch"][0][0])
+    assert phases.sample_ends(start) == (pytest.approx(spans["sra"][0][1]),
+                                         pytest.approx(spans["ssa"][0][1]))
+    # 350 ns and 850 ns into the slot, the CDS interval apart
+    assert phases.sample_ends(0.0) == (pytest.approx(350e-9), pytest.approx(850e-9))
+    assert phases.strobe(0.0) == pytest.approx(900e-9)
+
+
 def test_pwl_text_and_overlap():
     text = phases.pwl([(1e-6, 2e-6)], 1.2)
     assert text.startswith("PWL(0 0 1e-06 0 1.001e-06 1.2 2e-06 1.2")
@@ -86,6 +97,7 @@ def test_wake_up_wait_is_the_sequencer_default():
         "bench/seq_tb.sv": r"parameter int WAIT = (\d+);",
         "bench/seq_smoke_cosim.sp": r"^let e_slot0 = e_release \+ (\d+) \* 50n$",
         "bench/seq_smoke_cells.sp": r"^let e_slot0 = e_release \+ (\d+) \* 50n$",
+        "bench/chain.sp": r"^\.param wake_wait=(\d+)$",
     }
     for path, pattern in found.items():
         match = re.search(pattern, (root / path).read_text(), re.M)
