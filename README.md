@@ -25,8 +25,8 @@ Every block is drawn, and the sign-off configuration simulates each from a reduc
 its C-only extraction; only the output buffers and the sequencer's kit cells stay netlists
 (sign-off therefore labels the whole-channel rows "met on the schematic"). The figures come
 from the `signoff run` of CI on a clean clone at revision 4c697cc, which ended SIGNOFF PASS
-for all six configurations. The model figures come from the model bench in the same run. The
-datasheet is `doc/datasheet.md`.
+for all six configurations. The CI run at a4ab0a9 printed the same figures. The model
+figures come from the model bench in the same run. The datasheet is `doc/datasheet.md`.
 
 | Row | Limit | tt | ss | ff | tt model | ss model | ff model | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -110,18 +110,18 @@ below 0.4 e-, and stand on the pending list after three recorded attempts
 ff stays above the 0.16 e- we aim at (`doc/attempts/noise.rst`); the input pair's flicker
 noise leads what is left.
 
-CPU time of each bench in that CI run on this 8-core machine, read from the run folders'
-file times with one thread an ngspice run and every core busy: chain 13.9 min a corner,
-threshold 81 s a sample (60 samples, 81 min), power 9.4 min, pd 3.7 min, model 3.1 min and
-model_channel 1.7 min a corner, first_bit 83 s a corner (four corners), flow 2.1 min, seq
-26 s, and loop, noise and startup about 13 s a corner. The faults took 3.7 CPU-min, each
-rebuilding and extracting its drawn block. The configurations of the drawn blocks took about
-17.5 CPU-min together, DRC included (DDA 5.6, CDS bank 3.4, latch 3.4, CTIA 3.4, bias 1.7),
-each simulating Magic's own extraction. The whole `.ci/run`, build and unit tests included,
-took 173.6 CPU-min (10,321 s user and 97 s system) and 33.0 minutes: within the plan's
-200 CPU-min, and above the 30 minutes that it aims at, because the channel's sign-off alone
-runs about 24 minutes. Two later runs of the same benches, at c8b637e and d21d503, took
-164.0 and 193.3 CPU-min (32.4 and 37.4 minutes), so the margin to the 200 CPU-min budget
+CPU time of each bench in the CI run at a4ab0a9 on this 8-core machine, read from the run
+folders' file times with one thread an ngspice run and every core busy: chain 10.8 min a
+corner, threshold 82 s a sample (60 samples, 82 min), power 12.6 min, pd 4.4 min, model
+3.9 min and model_channel 2.2 min a corner, first_bit 118 s a corner (four corners), flow
+2.3 min, seq 25 s, and loop, noise and startup about 12 s a corner. The faults took 5.4
+CPU-min, each rebuilding and extracting its drawn block. The configurations of the drawn
+blocks took about 19.8 CPU-min together, DRC included (DDA 7.5, latch 4.6, CDS bank 3.4,
+CTIA 3.1, bias 1.3), each simulating Magic's own extraction. The whole `.ci/run`, build and
+unit tests included, took 193.3 CPU-min (11,483 s user and 112 s system) and 39.4 minutes:
+within the plan's 200 CPU-min, and above the 30 minutes that it aims at, because the
+channel's sign-off alone runs about 31 minutes. The same benches took 173.6, 164.0 and
+193.3 CPU-min in the CI runs at 4c697cc, c8b637e and d21d503, so the margin to the budget
 varies from run to run and is small.
 
 ## Commands
